@@ -1,0 +1,23 @@
+* bias.sp: tail current of leantank_core at its operating point
+* ------------------------------------------------------------------------------
+* bias.sp    tail current with the tank nodes held at VDD
+* ------------------------------------------------------------------------------
+* The tank nodes are held at VDD through zero-volt sources, which stand for the
+* centre-tapped spiral at DC, so the current through them is the tail current.
+
+VDD  vdd  0    {vdd}
+VPD  pd   0    0
+VOP  vdd  oscp 0
+VOM  vdd  oscm 0
+
+X1   vdd 0 pd oscp oscm leantank_core
+
+.control
+set num_threads=1
+op
+let tail_ma = (i(VOP) + i(VOM)) * 1000
+let supply_ma = -i(VDD) * 1000
+echo "tail_ma = $&tail_ma"
+echo "core_ma = $&supply_ma"
+.endc
+.end

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The table below keeps the findings of the plan's design review (R1 to R11)
+and of its second review (S1 to S3), each with its failing case, its severity,
+the fix taken and the test or run that covers it. A row whose part is built in
+a later step says so, and its item stays in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - Bank switches pulled up to VDD on both nodes have VGS = 0 with the bit
+       set, so every code acts as code 0 and band_low fails at the fast
+       corners.
+     - critical
+     - Switch nodes biased through rhigh from the complement of the bit, made
+       by an inverter for each bit inside the block.
+     - Not built yet (bank, step 3): the bank-unit characterisation with a
+       VGS test at 0.9 VDD, and the band bench at fast_cold and slow_hot.
+   * - R2
+     - The model gave inductor3 three ports in another order than the kit's
+       deck and symbol, which would exchange OSCM and VDD in LVS.
+     - critical
+     - Four ports in the symbol's order (LA, LC, LB, B) and terminals drawn
+       in the deck's numbering order.
+     - Not built yet (spiral, step 2): the deck run on leantank_spiral alone
+       with its terminal map printed, and signoff lvs of leantank_spiral.
+   * - R3
+     - The amplitude used the complementary pair's (4/pi) I Rp and a low
+       series R, so the planned tail gave 0.54 Vpp at slow_cold.
+     - major
+     - The tool uses (2/pi) x Itail x Rp and Yue and Wong's effective
+       thickness, and sizes the tail for the swing at the weakest corner.
+     - ``tests/test_tank_sim.py`` (NMOS-only pair with ideal tail and tank
+       against the closed form), ``tests/test_inductor.py`` (hand values of
+       R), ``tests/test_sizing.py`` (weakest-corner swing). The tune bench at
+       slow_cold is not built yet (step 3).
+   * - R4
+     - Varactor bias levels taken from a 1.4 V peak sketch leave array B
+       uninverted at the real swing, and a divider drifts against |Vtp|.
+     - major
+     - Levels chosen from the large-signal C-V at the design's amplitude,
+       with |Vtp| replicas in the bias generator.
+     - Not built yet (tuning cell, step 3): the tune bench at fast_hot and
+       slow_cold.
+   * - R5
+     - Dead, flat or missing cases had no failing figure, so a dead
+       oscillator could pass start-up and a cut could void the run.
+     - major
+     - Every such case gives a defined failing figure (settle_ns 201,
+       kvco_dev_pct 999, swing 0, cover ends at 2.45).
+     - Not built yet (post scripts, steps 3 and 4).
+   * - R6
+     - The CI budget did not close at about 85 CPU minutes before layout
+       checks.
+     - critical
+     - Band bench apart from tune, faults caught without rerunning the tune
+       bench, bounded transients, and a measured budget.
+     - This step's CI time is recorded in the closing note of the step. The
+       measured budget on the whole block is not built yet (step 3).
+   * - R7
+     - Leeson's figure misses the upconverted noise of the varactor bias
+       network, about 10 dB optimistic.
+     - major
+     - FM term for each node that modulates a capacitance, and MIM
+       decoupling of VBA and VBB.
+     - Not built yet (noise bench, step 5).
+   * - R8
+     - A fixed 11 mohm/sq sheet with no temperature term flattered R and Q at
+       slow_hot.
+     - major
+     - Series R with the kit's 3800 ppm/K, the skin depth at temperature and
+       each corner's TopMetal sheet resistance.
+     - ``tests/test_inductor.py`` (4.73, 5.94 and 7.29 ohm). The .ac of the
+       model and the startup bench at slow_hot are not built yet (steps 2
+       and 4).
+   * - R9
+     - MIM units 1.0 um apart merge their Metal5 plates and break TM1.b, so
+       different nets short.
+     - critical
+     - Units on different nets at least 1.72 um apart, units on the same
+       nets sharing plates.
+     - Not built yet (bank, step 3): DRC and LVS of a 2 x 2 bank tile and
+       the mim_spacing_cut fault.
+   * - R10
+     - An own extraction that differs from the schematic is refused, so no
+       row of leantank_vco can catch a layout open.
+     - major
+     - The VCTRL cut is caught on the Magic-extracted tuning cell by
+       predicted_cvar_span, with rshunt keeping the run solvable.
+     - Not built yet (tuning cell, step 3): ``signoff run --only faults``.
+   * - R11
+     - The kit's deck misreads 3- and 4-turn inductor3 spirals, so a 3-turn
+       default could never pass LVS.
+     - critical
+     - Default spiral of 2 turns, and the tool refuses turn counts the deck
+       misreads.
+     - ``specs/ism_2g4.toml`` holds 2 turns. The deck test for 2, 3 and 4
+       turns is not built yet (step 2).
+   * - S1
+     - The own extraction holds wiring capacitance only, so the tank routes'
+       series resistance outside the spiral (about 1 ohm at slow_hot) is
+       never simulated and the swing reads about 0.15 Vpp high.
+     - major
+     - The own extraction must carry the routes' measured series R and L
+       on the inductor3 instance at each corner, and keep the substrate
+       resistance in series with explicit winding capacitors.
+     - Not built yet (own extraction, steps 2 and 3), kept in the reason of
+       ``leantank:pex:leantank_vco`` in ``signoff/pending``.
+   * - S2
+     - An off bank switch has both nodes biased at VDD, so with the tank
+       swing they reach about 1.8 V at fast_cold against a grounded gate on
+       a 1.2 V device.
+     - major
+     - Bias the off switch nodes near 0.7 V and add the bank switches to the
+       tool's peak-voltage check at every corner.
+     - Not built yet (bank, step 3), kept in the reason of
+       ``unbuilt:cell:leantank_tune`` in ``signoff/pending``.
+   * - S3
+     - Two varactor levels set at one amplitude cannot hold KVCO within 30%
+       over a 3:1 spread of amplitude across the corners.
+     - major
+     - Choose the number of arrays and their levels from the large-signal
+       C-V at the least and greatest corner amplitudes, with the third array
+       included unless two pass at both.
+     - Not built yet (tuning cell, step 3), kept in the reason of
+       ``leantank:spec:kvco_linearity*`` in ``signoff/pending``.

@@ -1,0 +1,501 @@
+# ------------------------------------------------------------------------------
+# cells.py    drawing primitives and the core's three cells
+# ------------------------------------------------------------------------------
+import klayout.db as db
+
+GRID = 0.005
+
+LAYER = {
+    "Activ": (1, 0),  "GatPoly": (5, 0), "Cont": (6, 0),  "pSD": (14, 0), "NWell": (31, 0),
+    "M1":    (8, 0),  "M2":      (10, 0), "M3":  (30, 0), "M4":  (50, 0), "M5":    (67, 0),
+    "V1":    (19, 0), "V2":      (29, 0), "V3":  (49, 0), "V4":  (66, 0),
+}
+PIN  = {1: (8, 2),  2: (10, 2),  3: (30, 2),  4: (50, 2),  5: (67, 2)}
+PCELL = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
+
+# cut rules
+CONT        = 0.16
+CONT_SPACE  = 0.20
+CONT_ENC    = 0.07
+VIA         = 0.19
+VIA_SPACE   = 0.29
+VIA_ENC     = 0.05
+
+# device wiring
+STRIP_W     = 0.29
+POLY_LOW    = 0.14
+POLY_HIGH   = 0.51
+GATE_LOW    = 0.23
+GATE_HIGH   = 0.49
+POLY_BAR_W  = 0.30
+
+# guard ring
+RING_W      = 0.60
+RING_GAP    = 1.00
+PSD_ENC     = 0.03
+
+# pair
+PAIR_BUS_W  = 3.00
+PAIR_BUS_AT = 1.20
+TAIL_OVER   = 0.70
+TAIL_STRAP  = 3.00
+PORT_STRAP  = 3.00
+PORT_OFFSET = 4.00
+
+# mirror
+MIRROR_BUS_W   = 1.20
+MIRROR_BUS_GAP = 0.40
+MIRROR_BUS_AT  = 0.60
+UNIT_GAP       = 0.60
+ROW_GAP        = 0.80
+STRAP_W        = 3.00
+NBIAS_W        = 1.00
+STRAP_STEP     = 4.00
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+# ------------------------------------------------------------------------------
+# Canvas
+# ------------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell   = cell
+
+    def layer(self, spec):
+        return self.layout.layer(*(LAYER[spec] if isinstance(spec, str) else spec))
+
+    def rect(self, spec, x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.shapes(self.layer(spec)).insert(box)
+        return box
+
+    def cuts(self, spec, x0, y0, x1, y1, size, space, margin):
+        """Fill a box with square cuts, centred, at least margin inside its edges."""
+        pitch = size + space
+        spans = []
+        for low, high in ((x0, x1), (y0, y1)):
+            room  = high - low - 2 * margin
+            count = max(1, int((room - size) / pitch + 1e-6) + 1)
+            start = (low + high) / 2 - ((count - 1) * pitch + size) / 2
+            spans.append([snap(start + k * pitch) for k in range(count)])
+        for x in spans[0]:
+            for y in spans[1]:
+                self.rect(spec, x, y, x + size, y + size)
+
+    def contacts(self, x0, y0, x1, y1):
+        self.cuts("Cont", x0, y0, x1, y1, CONT, CONT_SPACE, CONT_ENC)
+
+    def vias(self, level, x0, y0, x1, y1):
+        self.cuts(f"V{level}", x0, y0, x1, y1, VIA, VIA_SPACE, VIA_ENC)
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        """Metal on every level from low to high over one box, with vias between."""
+        for level in range(low, high + 1):
+            self.rect(f"M{level}", x0, y0, x1, y1)
+        for level in range(low, high):
+            self.vias(level, x0, y0, x1, y1)
+
+    def label(self, level, net, x0, y0, x1, y1):
+        self.rect(f"M{level}", x0, y0, x1, y1)
+        self.rect(PIN[level], x0, y0, x1, y1)
+        text = db.DText(net, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2)))
+        self.cell.shapes(self.layer(TEXT[level])).insert(text)
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+# ------------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------------
+class Device:
+    """A kit PCell variant with its active box, contact strips and gates."""
+
+    def __init__(self, layout, name, params):
+        self.cell = layout.create_cell(name, "SG13_dev", params)
+        if self.cell is None:
+            raise RuntimeError(f"SG13_dev has no PCell {name}: is KLAYOUT_PATH the kit's klayout folder?")
+        dbu = layout.dbu
+
+        def boxes(spec):
+            region = db.Region(self.cell.begin_shapes_rec(layout.layer(*LAYER[spec]))).merged()
+            return sorted((box.to_dtype(dbu) for box in (p.bbox() for p in region.each())),
+                          key=lambda box: box.left)
+
+        activ = boxes("Activ")
+        self.activ  = activ[0] if activ else None
+        self.strips = boxes("M1")
+        self.gates  = boxes("GatPoly")
+        self.bbox   = self.cell.dbbox()
+
+
+def mos(layout, model, w_um, l_um, ng):
+    device = Device(layout, PCELL[model], {"w": um(w_um), "l": um(l_um), "ng": str(ng)})
+    if len(device.strips) != ng + 1 or len(device.gates) != ng:
+        raise RuntimeError(f"{model} w={w_um} l={l_um} ng={ng}: PCell drew "
+                           f"{len(device.strips)} strips and {len(device.gates)} gates")
+    return device
+
+
+class Placed:
+    """A device placed at (x, y) in a canvas, in the canvas's coordinates."""
+
+    def __init__(self, canvas, device, x, y):
+        canvas.place(device.cell, x, y)
+        self.canvas = canvas
+        self.device = device
+        self.x0     = snap(x)
+        self.y0     = snap(y)
+        self.bottom = snap(y + device.activ.bottom)
+        self.top    = snap(y + device.activ.top)
+        self.left   = snap(x + device.activ.left)
+        self.right  = snap(x + device.activ.right)
+
+    def strip_x(self, index):
+        box = self.device.strips[index]
+        return snap(self.x0 + (box.left + box.right) / 2)
+
+    def gate_span(self, first, last):
+        return (snap(self.x0 + self.device.gates[first].left),
+                snap(self.x0 + self.device.gates[last].right))
+
+    # strips
+    def widen(self, index):
+        x = self.strip_x(index)
+        self.canvas.rect("M1", x - STRIP_W / 2, self.bottom, x + STRIP_W / 2, self.top)
+
+    def strip_to(self, index, y_far, bus=None):
+        """M2 from a strip to y_far, with Via1 over the active area and Via2 in the bus."""
+        canvas = self.canvas
+        x = self.strip_x(index)
+        self.widen(index)
+        low, high = (y_far, self.top) if y_far < self.bottom else (self.bottom, y_far)
+        canvas.rect("M2", x - STRIP_W / 2, low, x + STRIP_W / 2, high)
+        canvas.vias(1, x - STRIP_W / 2, self.bottom, x + STRIP_W / 2, self.top)
+        if bus is not None:
+            canvas.vias(2, x - STRIP_W / 2, bus[0], x + STRIP_W / 2, bus[1])
+
+    # gates
+    def gate_bar(self, first, last, side):
+        """Poly bar with contacts joining gates first..last, above or below the active area."""
+        canvas = self.canvas
+        x0, x1 = self.gate_span(first, last)
+        if x1 - x0 < POLY_BAR_W:
+            middle = (x0 + x1) / 2
+            x0, x1 = middle - POLY_BAR_W / 2, middle + POLY_BAR_W / 2
+        if side == "top":
+            poly = (self.top + POLY_LOW, self.top + POLY_HIGH)
+            metal = (self.top + GATE_LOW, self.top + GATE_HIGH)
+        else:
+            poly = (self.bottom - POLY_HIGH, self.bottom - POLY_LOW)
+            metal = (self.bottom - GATE_HIGH, self.bottom - GATE_LOW)
+        canvas.rect("GatPoly", x0, poly[0], x1, poly[1])
+        canvas.contacts(x0, metal[0] - 0.05, x1, metal[1] + 0.05)
+        canvas.rect("M1", x0, metal[0], x1, metal[1])
+        return (x0, x1), metal
+
+
+# ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+def draw_guard_ring(canvas, x0, y0, x1, y1):
+    """Closed ptap ring whose inner edge is the box (x0, y0, x1, y1)."""
+    outer = (x0 - RING_W, y0 - RING_W, x1 + RING_W, y1 + RING_W)
+    sides = [
+        (outer[0], outer[1], outer[2], y0),
+        (outer[0], y1, outer[2], outer[3]),
+        (outer[0], y0, x0, y1),
+        (x1, y0, outer[2], y1),
+    ]
+    for side in sides:
+        canvas.rect("Activ", *side)
+        canvas.rect("M1", *side)
+        canvas.rect("pSD", side[0] - PSD_ENC, side[1] - PSD_ENC, side[2] + PSD_ENC, side[3] + PSD_ENC)
+        canvas.contacts(*side)
+    return outer
+
+
+# ------------------------------------------------------------------------------
+# Pair
+# ------------------------------------------------------------------------------
+def build_pair(layout, plan):
+    """leantank_pair: one row of fingers, cross-coupled through its gate buses."""
+    array  = plan["pair"]
+    unit   = array["unit"]
+    row    = array["rows"][0]
+    labels = [label for label in row for _ in range(unit["ng"])]
+    ng     = len(labels)
+    finger = unit["w_um"] / unit["ng"]
+
+    cell   = layout.create_cell(array["cell"])
+    canvas = Canvas(layout, cell)
+    device = mos(layout, unit["model"], finger * ng, unit["l_um"], ng)
+    row_at = Placed(canvas, device, 0.0, 0.0)
+    width  = row_at.right
+    top    = row_at.top
+    if width < 2 * (PORT_OFFSET + PORT_STRAP / 2):
+        raise RuntimeError(f"pair: a row {width:.2f} um wide has no room for the port straps")
+
+    # buses
+    upper = (snap(top + PAIR_BUS_AT), snap(top + PAIR_BUS_AT + PAIR_BUS_W))
+    lower = (snap(-PAIR_BUS_AT - PAIR_BUS_W), snap(-PAIR_BUS_AT))
+    span  = (-RING_GAP + 0.3, width + RING_GAP - 0.3)
+    bus   = {"OSCM": upper, "OSCP": lower}
+    for net, (y0, y1) in bus.items():
+        canvas.rect("M3", span[0], y0, span[1], y1)
+    tail = (snap(-TAIL_OVER), snap(top + TAIL_OVER))
+    canvas.rect("M3", span[0], tail[0], span[1], tail[1])
+
+    # gates: A on top (OSCM), B below (OSCP); left dummy on top, right dummy below
+    devices = array["devices"]
+    side_of = {"A": "top", "B": "bottom"}
+    bars = {"top": [], "bottom": []}
+    for first in range(0, ng, unit["ng"]):
+        label = labels[first]
+        last  = first + unit["ng"] - 1
+        side  = side_of.get(label, "top" if first == 0 else "bottom")
+        span_x, metal = row_at.gate_bar(first, last, side)
+        bars[side].append((label, span_x, metal))
+
+    drains = {"top": devices["B"]["d"], "bottom": devices["A"]["d"]}
+    gate_bus = {}
+    for side in bars:
+        edges = [x for label, span_x, _ in bars[side] if label != "D" for x in span_x]
+        edges += [row_at.strip_x(index) + sign * STRIP_W / 2
+                  for index in range(1, ng, 2) if devices[labels[index]]["d"] == drains[side]
+                  for sign in (-1, 1)]
+        metal = bars[side][0][2]
+        canvas.rect("M1", min(edges), metal[0], max(edges), metal[1])
+        gate_bus[side] = metal
+
+    # dummy gates run out to the ring
+    for side in bars:
+        for label, (x0, x1), metal in bars[side]:
+            if label != "D":
+                continue
+            if x0 < width / 2:
+                canvas.rect("M1", -RING_GAP - 0.1, metal[0], x1, metal[1])
+            else:
+                canvas.rect("M1", x0, metal[0], width + RING_GAP + 0.1, metal[1])
+
+    # strips: even ones are sources, odd ones the unit's drain
+    source = devices["A"]["s"]
+    for index in range(ng + 1):
+        net = source if index % 2 == 0 else devices[labels[index]]["d"]
+        x = row_at.strip_x(index)
+        if net == source:
+            row_at.strip_to(index, row_at.top)
+            canvas.vias(2, x - STRIP_W / 2, row_at.bottom, x + STRIP_W / 2, row_at.top)
+            continue
+        side = "top" if net == drains["top"] else "bottom"
+        if side == "top":
+            row_at.strip_to(index, upper[1], upper)
+        else:
+            row_at.strip_to(index, lower[0], lower)
+        metal = gate_bus[side]
+        canvas.vias(1, x - STRIP_W / 2, metal[0], x + STRIP_W / 2, metal[1])
+
+    # tail strap over both buses, so that OSCP and OSCM couple to it alike
+    middle = snap(width / 2)
+    strap = (middle - TAIL_STRAP / 2, middle + TAIL_STRAP / 2)
+    canvas.rect("M4", strap[0], lower[0], strap[1], upper[1])
+    canvas.vias(3, strap[0], tail[0], strap[1], tail[1])
+
+    # port straps on Metal5, both spanning both buses
+    ports = {}
+    inner = (-RING_GAP, lower[0] - RING_GAP, width + RING_GAP, upper[1] + RING_GAP)
+    for net, sign in (("OSCP", -1), ("OSCM", 1)):
+        x = middle + sign * PORT_OFFSET
+        x0, x1 = x - PORT_STRAP / 2, x + PORT_STRAP / 2
+        canvas.rect("M5", x0, lower[0], x1, inner[3] + RING_W)
+        y0, y1 = bus[net]
+        canvas.rect("M4", x0, y0, x1, y1)
+        canvas.vias(3, x0, y0, x1, y1)
+        canvas.vias(4, x0, y0, x1, y1)
+        ports[net] = (x0, inner[3] + RING_W - PORT_STRAP, x1, inner[3] + RING_W)
+
+    outer = draw_guard_ring(canvas, *inner)
+    canvas.label(1, "VSS", outer[0], outer[1], outer[2], inner[1])
+    return cell, {"outer": outer, "middle": middle, "tail": strap, "ports": ports}
+
+
+# ------------------------------------------------------------------------------
+# Mirror
+# ------------------------------------------------------------------------------
+def build_mirror(layout, plan):
+    """leantank_mirror: common-centroid rows, joined by Metal4 straps."""
+    array   = plan["mirror"]
+    unit    = array["unit"]
+    devices = array["devices"]
+    rows    = array["rows"]
+    ng      = unit["ng"]
+
+    cell   = layout.create_cell(array["cell"])
+    canvas = Canvas(layout, cell)
+    device = mos(layout, unit["model"], unit["w_um"], unit["l_um"], ng)
+    cols   = len(rows[0])
+    finger = device.activ.height()
+
+    # Few narrow units would leave the Metal4 straps outside the gate bus, so
+    # the units are spread out until the NBIAS strap lands on it.
+    pitch  = snap(device.bbox.width() + UNIT_GAP)
+    if cols > 2:
+        pitch = max(pitch, snap((STRAP_STEP + NBIAS_W + 0.5) / (cols / 2 - 1) + 0.01))
+
+    order   = ["TAIL", "NBIAS", "VSS"]
+    bus_of  = {}
+    for k, net in enumerate(order):
+        high = -MIRROR_BUS_AT - k * (MIRROR_BUS_W + MIRROR_BUS_GAP)
+        bus_of[net] = (snap(high - MIRROR_BUS_W), snap(high))
+    below   = -bus_of[order[-1]][0]
+    above   = GATE_HIGH
+    row_h   = snap(below + finger + above + ROW_GAP)
+    width   = snap(cols * pitch - UNIT_GAP)
+
+    middle = snap(width / 2)
+    straps = {
+        "NBIAS": (middle - STRAP_STEP - NBIAS_W / 2, middle - STRAP_STEP + NBIAS_W / 2),
+        "TAIL":  (middle - STRAP_W / 2, middle + STRAP_W / 2),
+        "VSS":   (middle + STRAP_STEP - STRAP_W / 2, middle + STRAP_STEP + STRAP_W / 2),
+    }
+
+    for r, labels in enumerate(rows):
+        y = snap(below + r * row_h)
+        units = [Placed(canvas, device, c * pitch - device.bbox.left, y) for c in range(cols)]
+        buses = {net: (snap(y + low), snap(y + high)) for net, (low, high) in bus_of.items()}
+        for net, (y0, y1) in buses.items():
+            canvas.rect("M3", 0, y0, width, y1)
+            x0, x1 = straps[net]
+            canvas.vias(3, x0, y0, x1, y1)
+
+        gate = None
+        for placed, label in zip(units, labels):
+            nets = devices[label]
+            span_x, metal = placed.gate_bar(0, ng - 1, "top")
+            if label == "D":
+                x = placed.strip_x(0)
+                canvas.rect("M1", x - STRIP_W / 2, placed.top, x + STRIP_W / 2, metal[1])
+                canvas.rect("M1", x - STRIP_W / 2, metal[0], span_x[1], metal[1])
+            else:
+                gate = (min(gate[0], span_x[0]) if gate else span_x[0], span_x[1], metal)
+            for index in range(ng + 1):
+                net = nets["s"] if index % 2 == 0 else nets["d"]
+                placed.strip_to(index, buses[net][0], buses[net])
+
+        if gate is None:
+            raise RuntimeError(f"mirror: row {r} holds dummies only")
+        canvas.rect("M1", gate[0], gate[2][0], gate[1], gate[2][1])
+        x0, x1 = straps["NBIAS"]
+        canvas.stack(x0, gate[2][0] - 0.015, x1, gate[2][1] + 0.015, 2, 3)
+        canvas.vias(1, x0, gate[2][0], x1, gate[2][1])
+        canvas.vias(3, x0, gate[2][0] - 0.015, x1, gate[2][1] + 0.015)
+
+    top = snap(below + (len(rows) - 1) * row_h + finger + above)
+    inner = (-RING_GAP, -RING_GAP, width + RING_GAP, top + RING_GAP)
+    outer = draw_guard_ring(canvas, *inner)
+    for net, (x0, x1) in straps.items():
+        canvas.rect("M4", x0, outer[1], x1, outer[3])
+    x0, x1 = straps["VSS"]
+    for y0, y1 in ((outer[1], inner[1]), (inner[3], outer[3])):
+        canvas.stack(x0, y0, x1, y1, 1, 4)
+
+    return cell, {"outer": outer, "middle": middle, "straps": straps}
+
+
+# ------------------------------------------------------------------------------
+# Reference
+# ------------------------------------------------------------------------------
+def build_reference(layout, plan):
+    """leantank_reference: rppd from the PMOS switch into NBIAS, and the NMOS pull-down."""
+    devices = plan["reference"]["devices"]
+    switch  = devices["S"]
+    resist  = devices["R"]
+    pulldn  = devices["N"]
+
+    cell   = layout.create_cell(plan["reference"]["cell"])
+    canvas = Canvas(layout, cell)
+
+    rppd = Device(layout, "rppd", {"w": um(resist["w_um"]), "l": um(resist["l_um"])})
+    rppd_ends = sorted(rppd.strips, key=lambda box: box.bottom)
+    canvas.place(rppd.cell, 0.0, 0.0)
+    low_pin, high_pin = rppd_ends[0], rppd_ends[-1]
+
+    # switch in its well, with the ntap beside it
+    pmos = mos(layout, switch["model"], switch["w_um"], switch["l_um"], switch["ng"])
+    p_x = snap(rppd.bbox.right + 2.0 - pmos.bbox.left)
+    nmos = mos(layout, pulldn["model"], pulldn["w_um"], pulldn["l_um"], 1)
+    n_y = snap(low_pin.top + 1.2)
+    n_top = n_y + nmos.activ.height() + GATE_HIGH
+    p_y = snap(max(high_pin.top - pmos.activ.height(), n_top + 1.0 + 2.6))
+    sw = Placed(canvas, pmos, p_x, p_y)
+    (g0, g1), gate_p = sw.gate_bar(0, switch["ng"] - 1, "top")
+
+    sw_bus  = (snap(sw.bottom - 0.8 - 0.6), snap(sw.bottom - 0.8))
+    vdd_bus = (snap(sw_bus[0] - 0.4 - 0.8), snap(sw_bus[0] - 0.4))
+    for index in range(switch["ng"] + 1):
+        net = switch["s"] if index % 2 == 0 else switch["d"]
+        target = vdd_bus if net == "VDD" else sw_bus
+        sw.strip_to(index, target[0], target)
+
+    tap = Device(layout, "ntap1", {"w": "1u", "l": um(max(1.0, sw.top - vdd_bus[0]))})
+    tap_x = snap(sw.right + 1.6)
+    tap_y = snap(vdd_bus[0])
+    canvas.place(tap.cell, tap_x, tap_y)
+    tap_box = (tap_x + tap.strips[0].left, tap_y + tap.strips[0].bottom,
+               tap_x + tap.strips[0].right, tap_y + tap.strips[0].top)
+    canvas.rect("M3", sw.left - 0.2, vdd_bus[0], tap_box[2], vdd_bus[1])
+    canvas.stack(tap_box[0], vdd_bus[0], tap_box[2], vdd_bus[1], 1, 3)
+    well = (sw.left - 0.31 - 0.6, min(vdd_bus[0], tap_y) - 0.5,
+            tap_x + 1.0 + 0.24 + 0.2, max(sw.top + 0.31, tap_y + tap.activ.height() + 0.24))
+    canvas.rect("NWell", *well)
+
+    # switch drain to the top of the rppd
+    canvas.rect("M3", low_pin.left, sw_bus[0], sw.right + 0.2, sw_bus[1])
+    pin_y = (high_pin.bottom, high_pin.top)
+    canvas.rect("M3", low_pin.left, min(sw_bus[0], pin_y[0] - 0.1), low_pin.right,
+                max(sw_bus[1], pin_y[1] + 0.1))
+    canvas.rect("M2", low_pin.left, pin_y[0] - 0.1, low_pin.right, pin_y[1] + 0.1)
+    canvas.vias(1, low_pin.left, pin_y[0], low_pin.right, pin_y[1])
+    canvas.vias(2, low_pin.left, pin_y[0], low_pin.right, pin_y[1])
+
+    # pull-down below the switch
+    n_x = snap(p_x + sw.device.activ.width() / 2 - nmos.activ.width() / 2)
+    pd = Placed(canvas, nmos, n_x, n_y)
+    (h0, h1), gate_n = pd.gate_bar(0, 0, "top")
+    x = pd.strip_x(0)
+    canvas.rect("M1", x - STRIP_W / 2, low_pin.bottom - 0.4 - RING_GAP, x + STRIP_W / 2, pd.top)
+    x = pd.strip_x(1)
+    pd.strip_to(1, low_pin.bottom)
+    canvas.rect("M2", low_pin.left, low_pin.bottom, x + STRIP_W / 2, low_pin.top)
+    canvas.vias(1, low_pin.left, low_pin.bottom, low_pin.right, low_pin.top)
+
+    # PD on Metal2 beside both gates
+    pd_x = snap(max(g1, h1, sw.right) + 0.6)
+    for (x0, x1), metal in (((g0, g1), gate_p), ((h0, h1), gate_n)):
+        canvas.rect("M1", x0, metal[0], pd_x + 0.4, metal[1])
+        canvas.stack(pd_x, metal[0] - 0.015, pd_x + 0.4, metal[1] + 0.015, 1, 2)
+    canvas.rect("M2", pd_x, gate_n[0] - 0.015, pd_x + 0.4, gate_p[1] + 0.015)
+
+    # NBIAS leaves on Metal5 from the bottom of the rppd
+    nb = (low_pin.left, low_pin.bottom - 0.1, low_pin.right, low_pin.top + 0.1)
+    canvas.stack(nb[0], nb[1], nb[2], nb[3], 2, 5)
+
+    right = max(well[2], pd_x + 0.4)
+    inner = (rppd.bbox.left - RING_GAP, low_pin.bottom - 0.4 - RING_GAP,
+             right + RING_GAP, max(well[3], gate_p[1], high_pin.top + 0.4) + RING_GAP)
+    outer = draw_guard_ring(canvas, *inner)
+    return cell, {
+        "outer": outer,
+        "nbias": nb,
+        "vdd":   (tap_box[0], vdd_bus[0], tap_box[2], vdd_bus[1]),
+        "pd":    (pd_x, gate_n[1], pd_x + 0.4, gate_p[0]),
+    }

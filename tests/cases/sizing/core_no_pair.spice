@@ -1,0 +1,12 @@
+* ------------------------------------------------------------------------------
+* core_no_pair.spice    stand-in core with the pair left out
+* ------------------------------------------------------------------------------
+.subckt leantank_core VDD VSS PD OSCP OSCM
+XMPD TAIL VSS TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMMD VSS VSS VSS VSS sg13_lv_nmos w=32u l=1u ng=16 m=1
+XMREF NBIAS NBIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=8 m=1
+XMTAIL TAIL NBIAS VSS VSS sg13_lv_nmos w=192u l=1u ng=96 m=1
+XMPDN NBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XRREF SW NBIAS VSS rppd w=2u l=20.59u b=0 m=1
+XMSW SW PD VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12 m=1
+.ends leantank_core

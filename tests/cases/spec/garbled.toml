@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------------------
+# garbled.toml          not TOML
+# ------------------------------------------------------------------------------
+[inductor
+outer_um = = 300

@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------------------
+# test_units.py    unit characterisation, cache and kit values
+# ------------------------------------------------------------------------------
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from leantank import corners, ngspice, units
+
+CASES   = Path(__file__).resolve().parent / "cases" / "units"
+SIZES   = units.UnitSizes(pair_finger_um=2.0, pair_length_um=0.13, mirror_w_um=8.0,
+                          mirror_l_um=1.0, mirror_ng=4, rppd_w_um=2.0)
+TYPICAL = corners.by_name("typical")
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("units")
+    return units.characterise(SIZES, TYPICAL, folder / "runs", cache=folder / "cache")
+
+
+# ------------------------------------------------------------------------------
+# Cache
+# ------------------------------------------------------------------------------
+def test_cache_hit_runs_no_ngspice(tmp_path):
+    before = units.runs
+    first = units.characterise(SIZES, TYPICAL, tmp_path / "runs", cache=tmp_path / "cache")
+    assert units.runs == before + 1
+    stored = list((tmp_path / "cache").glob("typical-*.json"))
+    assert len(stored) == 1
+    stamp = stored[0].stat().st_mtime_ns
+
+    second = units.characterise(SIZES, TYPICAL, tmp_path / "runs", cache=tmp_path / "cache")
+    assert units.runs == before + 1
+    assert stored[0].stat().st_mtime_ns == stamp
+    assert second == first
+
+
+@pytest.mark.parametrize("garbage", ["{\"pair\": ", "[]", "{\"pair\": {}, \"rppd\": {}}"])
+def test_garbled_cache_entry_runs_again(tmp_path, garbage):
+    first = units.characterise(SIZES, TYPICAL, tmp_path / "runs", cache=tmp_path / "cache")
+    stored = next((tmp_path / "cache").glob("typical-*.json"))
+    stored.write_text(garbage)
+
+    before = units.runs
+    again = units.characterise(SIZES, TYPICAL, tmp_path / "runs", cache=tmp_path / "cache")
+    assert units.runs == before + 1
+    assert again == first
+
+
+def test_cache_key_follows_corner_sizes_and_kit():
+    kit = units.kit_version()
+    base = units.cache_key(SIZES, TYPICAL, kit)
+    assert units.cache_key(SIZES, TYPICAL, kit) == base
+
+    # tm2_rsh never reaches the deck, yet it is a field of the corner
+    assert units.cache_key(SIZES, dataclasses.replace(TYPICAL, tm2_rsh=0.012), kit) != base
+    assert units.cache_key(SIZES, corners.by_name("slow_hot"), kit) != base
+    assert units.cache_key(dataclasses.replace(SIZES, pair_finger_um=2.5), TYPICAL, kit) != base
+    assert units.cache_key(dataclasses.replace(SIZES, mirror_ng=2), TYPICAL, kit) != base
+    assert units.cache_key(SIZES, TYPICAL, "another") != base
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "PDK_ROOT", tmp_path / "nokit")
+    with pytest.raises(ngspice.SimulationError, match="kit file missing"):
+        units.characterise(SIZES, TYPICAL, tmp_path / "runs", cache=tmp_path / "cache")
+    assert not (tmp_path / "cache").exists()
+
+
+def test_broken_deck_fails_and_is_not_cached(tmp_path, monkeypatch):
+    broken = (CASES / "broken.sp").read_text()
+    monkeypatch.setattr(units, "deck", lambda sizes, corner: broken)
+    with pytest.raises(ngspice.SimulationError):
+        units.characterise(SIZES, TYPICAL, tmp_path / "runs", cache=tmp_path / "cache")
+    assert not list(tmp_path.glob("cache/*.json"))
+
+
+# ------------------------------------------------------------------------------
+# Printed values
+# ------------------------------------------------------------------------------
+def printed(table):
+    """The values a unit deck prints, rebuilt from a parsed table."""
+    values = {}
+    pair = table["pair"]
+    for index in range(len(units.PAIR_UA_PER_UM)):
+        for key, name in (("id_a", "id"), ("vs_v", "vs"), ("gm_s", "gm"), ("gds_s", "gds"),
+                          ("cgg_f", "cgg"), ("cdd_f", "cdd"), ("cgd_f", "cgd"),
+                          ("cdg_f", "cdg")):
+            values[f"pair_{name}_{index}"] = pair[key][index]
+    for index, value in enumerate(table["rppd"]["r_ohm"]):
+        values[f"rppd_r_{index}"] = value
+    for index, value in enumerate(table["mirror"]["vgs_v"]):
+        values[f"mirror_vgs_{index}"] = value
+    return values
+
+
+def test_parse_round_trip(typical):
+    again = units.parse(printed(typical), SIZES)
+    assert again["rppd"]["sheet_ohm"] == pytest.approx(typical["rppd"]["sheet_ohm"])
+    assert again["pair"]["gm_id"] == pytest.approx(typical["pair"]["gm_id"])
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "negative gm", "wrong current"])
+def test_garbled_values_fail(typical, change):
+    values = printed(typical)
+    if change == "missing":
+        del values["pair_cgd_3"]
+    elif change == "nan":
+        values["mirror_vgs_2"] = math.nan
+    elif change == "negative gm":
+        values["pair_gm_1"] = -values["pair_gm_1"]
+    else:
+        values["pair_id_0"] *= 1.01
+    with pytest.raises(ngspice.SimulationError):
+        units.parse(values, SIZES)
+
+
+# ------------------------------------------------------------------------------
+# Kit values
+# ------------------------------------------------------------------------------
+def test_rppd_against_the_kit(typical):
+    """res_typ sets rsh_rppd = 260 ohm/sq. The rppd subcircuit widens the body
+    by 6 nm (weff = w + 0.006 um) and adds rzspec / w = 35e-6 / 2e-6 = 17.5 ohm
+    at each end, so a 2 um wide resistor reads 260 x 2 / 2.006 = 259.2 ohm/sq
+    on its drawn width and 35 ohm for both ends."""
+    rppd = typical["rppd"]
+    print(f"\nrppd sheet {rppd['sheet_ohm']:.1f} ohm/sq, ends {rppd['end_ohm']:.1f} ohm")
+    assert rppd["sheet_ohm"] == pytest.approx(259.2, rel=0.10)
+    assert rppd["end_ohm"] == pytest.approx(35.0, rel=0.10)
+    assert units.rppd_ohm(typical, 20.0) == pytest.approx(259.2 * 10 + 35, rel=0.10)
+
+
+def test_pair_trends(typical):
+    pair = typical["pair"]
+    # gm/Id falls and VGS rises with current density
+    assert all(a > b for a, b in zip(pair["gm_id"], pair["gm_id"][1:]))
+    assert all(a > b for a, b in zip(pair["vs_v"], pair["vs_v"][1:]))
+    assert 1e-15 < pair["cgg_f"][3] < 10e-15
+    assert pair["cgd_f"][3] < pair["cgg_f"][3]
+
+
+# ------------------------------------------------------------------------------
+# Look-ups
+# ------------------------------------------------------------------------------
+def test_lookup_inside_and_past_the_sweep(typical):
+    currents = typical["pair"]["id_a"]
+    assert units.pair_at(typical, currents[-1])["gm_s"] == pytest.approx(typical["pair"]["gm_s"][-1])
+    assert units.pair_at(typical, currents[0])["gm_s"] == pytest.approx(typical["pair"]["gm_s"][0])
+    middle = math.sqrt(currents[2] * currents[3])
+    assert typical["pair"]["gm_id"][3] < units.pair_at(typical, middle)["gm_id"] \
+        < typical["pair"]["gm_id"][2]
+
+    for current in (currents[-1] * 1.001, currents[0] * 0.999, math.nan):
+        with pytest.raises(ValueError):
+            units.pair_at(typical, current)
+    mirror = typical["mirror"]["id_a"]
+    with pytest.raises(ValueError):
+        units.mirror_vgs(typical, mirror[-1] * 1.001)

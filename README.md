@@ -1,0 +1,66 @@
+# leantank
+
+leantank is a sizing tool for NMOS cross-coupled LC VCOs on the IHP SG13G2
+1.2 V devices. It reads a tank specification (band, supply, current budget,
+spiral geometry and the unit sizes of the varactor, the cap_cmim bank cell and
+the sg13_lv_nmos pair finger), characterises the unit cells with ngspice at the
+locked corners, sizes the block, and writes its schematic netlist and its layout
+through an array compiler that places the kit's SG13_dev PCells in KLayout. The
+first block is a 2.4 GHz ISM-band VCO described by `specs/ism_2g4.toml`.
+
+## 1 Commands
+
+Two commands cover normal use. Each installs what it needs into `build/venv`
+(a virtual environment that reuses the system's klayout and numpy).
+
+| Command | Result |
+|---|---|
+| `make` | sizes the core from `specs/ism_2g4.toml`, writes `build/leantank/leantank_core.spice` and `build/leantank/leantank_core.gds`, and prints the tool's predictions beside a schematic ngspice run at typical |
+| `make test` | runs the tests |
+
+The tool itself is `leantank check|build|report [SPEC]`. A specification with an
+unknown or missing key, a wrong unit or a value out of range is refused with one
+line that names the key, and nothing is written.
+
+## 2 Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the
+design machines. It runs the kit's DRC and LVS, extracts parasitics, runs the
+benches under `benches/` on the extracted netlists at the locked corners, and
+holds every figure to the specification in `signoff/leantank.limits.toml`.
+
+    signoff run signoff/leantank.toml
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not
+met or not built yet are listed in `signoff/pending`, which CI prints. The
+specification and the locked pending list are copied from the project's lock
+by hand, never by CI:
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+## 3 Tools
+
+The flow uses the tools below, all found on the design machines.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with klayout and numpy | the tool and its tests |
+| KLayout (`klayout -zz`) | the tiler, with KLAYOUT_PATH at the kit's klayout folder |
+| ngspice | characterisation, predictions and benches, with PDK=ihp-sg13g2 |
+| signoff | DRC, LVS, extraction, benches and planted faults |
+
+## 4 Layout of the repository
+
+The repository is laid out as follows.
+
+| Path | Content |
+|---|---|
+| leantank/ | specification reader, equations, spiral model, characterisation, sizing, command line |
+| leantank/layout/ | array compiler: plan, netlister and tiler |
+| specs/ | tank specifications |
+| benches/ | ngspice benches run by signoff |
+| rules/ | own layout checks |
+| signoff/ | signoff configuration, the copied specification and the pending list |
+| tests/ | pytest; `tests/cases` holds own inputs and `tests/faults` the planted faults |
+| views/ | committed small views, checked against the build by signoff |
+| doc/ | design review table |
