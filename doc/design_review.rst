@@ -40,8 +40,10 @@ a later step says so, and its item stays in ``signoff/pending`` until then.
        thickness, and sizes the tail for the swing at the weakest corner.
      - ``tests/test_tank_sim.py`` (NMOS-only pair with ideal tail and tank
        against the closed form), ``tests/test_inductor.py`` (hand values of
-       R), ``tests/test_sizing.py`` (weakest-corner swing). The tune bench at
-       slow_cold is not built yet (step 3).
+       R), ``tests/test_sizing.py`` (weakest-corner swing) and
+       ``tests/test_core_swing.py`` (the sized core in the spiral's series
+       model at slow_hot gives 0.706 Vpp against 0.711 predicted). The tune
+       bench at slow_cold is not built yet (step 3).
    * - R4
      - Varactor bias levels taken from a 1.4 V peak sketch leave array B
        uninverted at the real swing, and a divider drifts against |Vtp|.
@@ -107,28 +109,43 @@ a later step says so, and its item stays in ``signoff/pending`` until then.
    * - S1
      - The own extraction holds wiring capacitance only, so the tank routes'
        series resistance outside the spiral (about 1 ohm at slow_hot) is
-       never simulated and the swing reads about 0.15 Vpp high.
+       never simulated and the swing reads high. The case holds: with the
+       sized core in the spiral's slow_hot series model, 0.5 ohm of route on
+       each side took the swing from 0.705 to 0.463 Vpp.
      - major
      - The own extraction must carry the routes' measured series R and L
        on the inductor3 instance at each corner, and keep the substrate
-       resistance in series with explicit winding capacitors.
-     - Not built yet (own extraction, steps 2 and 3), kept in the reason of
-       ``leantank:pex:leantank_vco`` in ``signoff/pending``.
+       resistance in series with explicit winding capacitors. The leads
+       must be drawn short and wide enough that the swing row keeps its
+       margin, or the spiral and tail be sized again with the routes in Rp.
+     - ``doc/study/route_loss.sp`` (run once by hand at slow_hot, numbers
+       above). The extraction and the floorplan are not built yet (steps 2
+       and 3), so the case stays in the reason of
+       ``unbuilt:cell:leantank_vco`` in ``signoff/pending``.
    * - S2
      - An off bank switch has both nodes biased at VDD, so with the tank
        swing they reach about 1.8 V at fast_cold against a grounded gate on
-       a 1.2 V device.
+       a 1.2 V device. The case holds: one bank bit of 10 x 10 um cap_cmim
+       with a 20 um switch, driven at 0.6 V peak a side, swings its switch
+       nodes from 0.70 to 1.82 V. Biased at 0.7 V they stay within 0.15 to
+       1.26 V.
      - major
      - Bias the off switch nodes near 0.7 V and add the bank switches to the
        tool's peak-voltage check at every corner.
-     - Not built yet (bank, step 3), kept in the reason of
+     - ``doc/study/off_switch.sp`` (run once by hand, numbers above). The
+       bank is not built yet (step 3), so the case stays in the reason of
        ``unbuilt:cell:leantank_tune`` in ``signoff/pending``.
    * - S3
      - Two varactor levels set at one amplitude cannot hold KVCO within 30%
-       over a 3:1 spread of amplitude across the corners.
+       over a 3:1 spread of amplitude across the corners. The case holds: on
+       the plan's two-bias sketch, the levels 1.0 and 0.5 V that give -12%
+       and +13% at 0.6 to 0.7 V peak give -69% and +64% at 0.24 to 0.34 V
+       peak (tail 0.6 mA) and -27% and +13% at 1.1 to 1.3 V peak (tail
+       2.2 mA).
      - major
      - Choose the number of arrays and their levels from the large-signal
        C-V at the least and greatest corner amplitudes, with the third array
        included unless two pass at both.
-     - Not built yet (tuning cell, step 3), kept in the reason of
-       ``leantank:spec:kvco_linearity*`` in ``signoff/pending``.
+     - The sketch's sweep script, run once by hand with those tails. The
+       tuning cell is not built yet (step 3), so the case stays in the
+       reason of ``leantank:spec:kvco_linearity*`` in ``signoff/pending``.

@@ -63,4 +63,4 @@ The repository is laid out as follows.
 | signoff/ | signoff configuration, the copied specification and the pending list |
 | tests/ | pytest; `tests/cases` holds own inputs and `tests/faults` the planted faults |
 | views/ | committed small views, checked against the build by signoff |
-| doc/ | design review table |
+| doc/ | design review table, and the study decks it names |
