@@ -11,6 +11,9 @@ from pathlib import Path
 
 from . import corners as corner_table
 from . import spec as tank_spec
+from .layout.plan import PlanError
+from .ngspice import SimulationError
+from .report import ReportError
 
 ROOT    = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "specs" / "ism_2g4.toml"
@@ -75,7 +78,11 @@ def command_report(arguments):
 
     spec = tank_spec.load(arguments.spec)
     folder = build_folder(spec, arguments.build)
-    record = json.loads((folder / "sizing.json").read_text())
+    try:
+        record = json.loads((folder / "sizing.json").read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ReportError(f"no readable sizing record in {folder} ({error.__class__.__name__}); "
+                          f"run leantank build first") from error
     print(report.corner_table(record))
     print()
     print(report.typical_table(record, folder / "leantank_core.spice", folder / "report"))
@@ -99,6 +106,9 @@ def main(argv=None):
     except tank_spec.SpecError as error:
         print(f"leantank: {error}", file=sys.stderr)
         return 2
+    except (PlanError, ReportError, SimulationError) as error:
+        print(f"leantank: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

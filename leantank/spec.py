@@ -104,7 +104,7 @@ RANGES = {
     "varactor.length_um": (0.13,   10.0,    "um",  None),
     "bank.width_um":      (1.14,   75.0,    "um",  "MIM.g"),
     "bank.length_um":     (1.14,   75.0,    "um",  "MIM.g"),
-    "pair.finger_um":     (0.3,    10.0,    "um",  None),
+    "pair.finger_um":     (0.5,    10.0,    "um",  None),
     "pair.length_um":     (0.13,   10.0,    "um",  None),
     "load.ff":            (0.0,    10000.0, "ff",  None),
 }

@@ -33,3 +33,32 @@ def test_missing_spec_writes_nothing(tmp_path, capsys):
 def test_check_reads_default(capsys):
     assert cli.main(["check"]) == 0
     assert "leantank" in capsys.readouterr().out
+
+
+def test_report_without_build_fails(tmp_path, capsys):
+    status = cli.main(["--build", str(tmp_path / "build"), "report"])
+
+    assert status == 1
+    message = capsys.readouterr().err.strip().splitlines()
+    assert len(message) == 1 and "run leantank build first" in message[0]
+
+
+def test_report_with_garbled_record_fails(tmp_path, capsys):
+    folder = tmp_path / "build" / "leantank"
+    folder.mkdir(parents=True)
+    (folder / "sizing.json").write_text("{ not json")
+    assert cli.main(["--build", str(tmp_path / "build"), "report"]) == 1
+    assert "JSONDecodeError" in capsys.readouterr().err
+
+
+def test_plan_refusal_is_one_line(tmp_path, capsys, monkeypatch):
+    from leantank.layout import plan
+
+    def refuse(record):
+        raise plan.PlanError("sizing: core.pair.fingers is 3, must be even")
+
+    monkeypatch.setattr(cli, "size", lambda spec, base: {"core": {}})
+    monkeypatch.setattr(plan, "core_plan", refuse)
+    assert cli.main(["--build", str(tmp_path / "build"), "build"]) == 1
+    message = capsys.readouterr().err.strip().splitlines()
+    assert message == ["leantank: sizing: core.pair.fingers is 3, must be even"]

@@ -200,7 +200,7 @@ PAST = [
     ("bank.width_um",      "75.01"),
     ("bank.length_um",     "1.139"),
     ("bank.length_um",     "75.01"),
-    ("pair.finger_um",     "0.29"),
+    ("pair.finger_um",     "0.49"),
     ("pair.finger_um",     "10.01"),
     ("pair.length_um",     "0.129"),
     ("pair.length_um",     "10.01"),
@@ -225,7 +225,7 @@ def test_just_past_limit(tmp_path, key, text):
     ("inductor.outer_um",  "600"),
     ("inductor.turns",     "1"),
     ("bank.width_um",      "75"),
-    ("pair.finger_um",     "0.3"),
+    ("pair.finger_um",     "0.5"),
     ("load.ff",            "0"),
 ])
 def test_limit_itself_is_accepted(tmp_path, key, text):
