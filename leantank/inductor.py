@@ -175,7 +175,10 @@ class SpiralModel:
 
 
 def model(spiral, corner, freq_hz=FREQ_HZ):
-    """L, R and Q at the corner's TopMetal2 sheet and temperature.
+    """L, R and Q at the corner's top-metal sheets and temperature.
+
+    R is the series resistance of the inductor3 subcircuit, winding and
+    TopMetal1 crossings and leads together.
 
     c_ox_f is the oxide capacitance at each port, c_sub_f the capacitance that
     the whole substrate branch puts on each tank node at freq_hz, and rp_sub_ohm
@@ -183,7 +186,7 @@ def model(spiral, corner, freq_hz=FREQ_HZ):
     """
     port = substrate_port(spiral)
     inductance = inductance_h(spiral)
-    resistance = resistance_ohm(spiral, corner.tm2_rsh, corner.temp, freq_hz)
+    resistance = winding_resistance_ohm(spiral, corner.tm2_rsh, corner.tm1_rsh, corner.temp, freq_hz)
     omega = 2 * math.pi * freq_hz
     q = omega * inductance / resistance
 
@@ -191,7 +194,7 @@ def model(spiral, corner, freq_hz=FREQ_HZ):
     return SpiralModel(
         l_h        = inductance,
         r_ohm      = resistance,
-        r27_ohm    = resistance_ohm(spiral, corner.tm2_rsh, TNOM_C, freq_hz),
+        r27_ohm    = winding_resistance_ohm(spiral, corner.tm2_rsh, corner.tm1_rsh, TNOM_C, freq_hz),
         q          = q,
         rp_ohm     = q * omega * inductance,
         c_ox_f     = port.cox_f,
@@ -200,3 +203,50 @@ def model(spiral, corner, freq_hz=FREQ_HZ):
         freq_hz    = freq_hz,
         temp_c     = corner.temp,
     )
+
+
+# ------------------------------------------------------------------------------
+# TopMetal1 crossings
+# ------------------------------------------------------------------------------
+# SG13G2 Process Specification Rev. 1.2, Sections 2.13 and 2.16
+TM1_THICK_M    = 2.0e-6                       # TTM1
+TM1_TC1        = 3700e-6                      # TC1RSTM1, per K
+
+
+def bridge_length_um(spiral):
+    """TopMetal1 length of the crossovers, one 45 degree bridge across a pitch each."""
+    return (spiral.turns - 1) * math.sqrt(2) * (spiral.width_um + spiral.space_um)
+
+
+def lead_length_um(spiral):
+    """TopMetal1 length of LA and LB under the rings outside the innermost one."""
+    return 2 * (spiral.turns - 1) * (spiral.width_um + spiral.space_um)
+
+
+def strip_resistance_ohm(sheet_ohm, thick_m, tc1, squares, temp_c, freq_hz=FREQ_HZ):
+    """Resistance of a straight strip with the effective thickness of Yue and Wong."""
+    if not math.isfinite(sheet_ohm) or sheet_ohm <= 0:
+        raise ValueError(f"sheet resistance must be positive, got {sheet_ohm!r}")
+    if not math.isfinite(freq_hz) or freq_hz <= 0:
+        raise ValueError(f"frequency must be positive, got {freq_hz!r}")
+
+    resistivity = sheet_ohm * thick_m * (1 + tc1 * (temp_c - TNOM_C))
+    if resistivity <= 0:
+        raise ValueError(f"no resistivity left at {temp_c:g} C")
+
+    delta = skin_depth_m(resistivity, freq_hz)
+    return resistivity * squares / (delta * (1 - math.exp(-thick_m / delta)))
+
+
+def winding_resistance_ohm(spiral, tm2_sheet_ohm, tm1_sheet_ohm, temp_c, freq_hz=FREQ_HZ):
+    """Series resistance of the inductor3 subcircuit, TopMetal2 and TopMetal1 together.
+
+    The bridges take the place of TopMetal2 in the winding, and the leads add
+    to it.
+    """
+    bridge = bridge_length_um(spiral)
+    winding = resistance_ohm(spiral, tm2_sheet_ohm, temp_c, freq_hz) * (1 - bridge / spiral.length_um)
+    crossings = strip_resistance_ohm(tm1_sheet_ohm, TM1_THICK_M, TM1_TC1,
+                                     (bridge + lead_length_um(spiral)) / spiral.width_um,
+                                     temp_c, freq_hz)
+    return winding + crossings

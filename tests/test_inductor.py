@@ -135,7 +135,8 @@ def test_model_relations():
     omega = 2 * math.pi * 2.45e9
     assert spiral.q == pytest.approx(omega * spiral.l_h / spiral.r_ohm)
     assert spiral.rp_ohm == pytest.approx(spiral.q * omega * spiral.l_h)
-    assert spiral.r27_ohm == pytest.approx(inductor.resistance_ohm(DEFAULT, 0.0145, 27))
+    assert spiral.r27_ohm == pytest.approx(inductor.winding_resistance_ohm(DEFAULT, 0.0145, 0.021, 27))
+    assert spiral.r_ohm == pytest.approx(inductor.winding_resistance_ohm(DEFAULT, 0.0145, 0.021, 125))
     assert spiral.r_ohm > spiral.r27_ohm
 
 
