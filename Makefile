@@ -10,9 +10,9 @@ LEANTANK := $(PYTHON) -m leantank.cli
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install core report views test check-guard-ring signoff clean
+.PHONY: all install core spiral lvs-deck lvs-spiral report views test check-guard-ring signoff clean
 
-all: core report
+all: core spiral lvs-spiral report
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -32,6 +32,22 @@ install: $(VENV)/installed
 core: install
 	$(LEANTANK) build $(SPEC)
 
+spiral: install lvs-deck
+	$(PYTHON) -m leantank.layout.spiral $(SPEC) $(BUILD)
+	$(PYTHON) -m leantank.extract leantank_spiral $(BUILD)/leantank_spiral.gds \
+	    $(BUILD)/leantank_spiral.spice $(BUILD)/leantank_spiral_extracted.spice --deck build/lvs_deck
+
+# ------------------------------------------------------------------------------
+# Own LVS of the spiral
+# ------------------------------------------------------------------------------
+# The kit's deck is copied at run time and the rule in rules/lvs/ added.
+lvs-deck: install
+	$(PYTHON) -m leantank.lvs deck build/lvs_deck
+
+lvs-spiral: spiral
+	$(PYTHON) -m leantank.lvs spiral $(BUILD)/leantank_spiral.gds $(BUILD)/leantank_spiral.spice \
+	    build/lvs/leantank_spiral --deck build/lvs_deck
+
 report: core
 	$(LEANTANK) report $(SPEC)
 
@@ -47,8 +63,8 @@ test: install
 check-guard-ring: install
 	$(PYTHON) rules/guard_ring.py $(BUILD)/leantank_core.gds
 
-signoff: core
+signoff: core spiral
 	signoff run signoff/leantank.toml
 
 clean:
-	rm -rf build/leantank build/signoff build/cache
+	rm -rf build/leantank build/signoff build/cache build/lvs_deck build/lvs

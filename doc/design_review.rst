@@ -30,8 +30,10 @@ a later step says so, and its item stays in ``signoff/pending`` until then.
      - critical
      - Four ports in the symbol's order (LA, LC, LB, B) and terminals drawn
        in the deck's numbering order.
-     - Not built yet (spiral, step 2): the deck run on leantank_spiral alone
-       with its terminal map printed, and signoff lvs of leantank_spiral.
+     - ``tests/test_spiral_deck.py`` runs the kit's deck on the spiral alone
+       and prints the map (LA on OSCP, LC on VDD, LB on OSCM, B on VSS).
+       ``tests/test_spiral_lvs.py`` prints the same map from the project's
+       own deck copy, and signoff's lvs of leantank_spiral passes in CI.
    * - R3
      - The amplitude used the complementary pair's (4/pi) I Rp and a low
        series R, so the planned tail gave 0.54 Vpp at slow_cold.
@@ -80,9 +82,10 @@ a later step says so, and its item stays in ``signoff/pending`` until then.
      - major
      - Series R with the kit's 3800 ppm/K, the skin depth at temperature and
        each corner's TopMetal sheet resistance.
-     - ``tests/test_inductor.py`` (4.73, 5.94 and 7.29 ohm). The .ac of the
-       model and the startup bench at slow_hot are not built yet (steps 2
-       and 4).
+     - ``tests/test_inductor.py`` (4.73, 5.94 and 7.29 ohm) and
+       ``tests/test_inductor3_model.py`` (.ac of the model alone at 27 and
+       125 C against the hand R, Q falling 20.3% at the typical sheet). The
+       startup bench at slow_hot is not built yet (step 4).
    * - R9
      - MIM units 1.0 um apart merge their Metal5 plates and break TM1.b, so
        different nets short.
@@ -104,8 +107,10 @@ a later step says so, and its item stays in ``signoff/pending`` until then.
      - critical
      - Default spiral of 2 turns, and the tool refuses turn counts the deck
        misreads.
-     - ``specs/ism_2g4.toml`` holds 2 turns. The deck test for 2, 3 and 4
-       turns is not built yet (step 2).
+     - ``specs/ism_2g4.toml`` holds 2 turns. ``tests/test_spiral_deck.py``
+       runs the kit's deck on the generator's spirals of 1 to 6 turns, and
+       every one is read exactly (w, s, d and nr_r as drawn), so the tool
+       offers 1 to 6 turns and refuses more.
    * - S1
      - The own extraction holds wiring capacitance only, so the tank routes'
        series resistance outside the spiral (about 1 ohm at slow_hot) is

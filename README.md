@@ -15,8 +15,15 @@ Two commands cover normal use. Each installs what it needs into `build/venv`
 
 | Command | Result |
 |---|---|
-| `make` | sizes the core from `specs/ism_2g4.toml`, writes `build/leantank/leantank_core.spice` and `build/leantank/leantank_core.gds`, and prints the tool's predictions beside a schematic ngspice run at typical |
+| `make` | sizes the core from `specs/ism_2g4.toml`, writes the netlists and GDS of `leantank_core` and `leantank_spiral` under `build/leantank/` with the spiral's own extraction, and prints the tool's predictions beside a schematic ngspice run at typical |
 | `make test` | runs the tests |
+
+The kit ships the inductor3 symbol and deck rules but no simulation model, so
+`models/inductor3.lib` gives the spiral's lumped model (four ports LA, LC, LB
+and B with the symbol's w, s, d and nr_r). A schematic drawn with the kit's
+own inductor3 symbol simulates with it. The project's own LVS of the spiral
+runs a copy of the kit's KLayout deck made at run time under `build/` with the
+one rule file in `rules/lvs/` added (`make lvs-spiral`).
 
 The tool itself is `leantank check|build|report [SPEC]`. A specification with an
 unknown or missing key, a wrong unit or a value out of range is refused with one
@@ -55,11 +62,12 @@ The repository is laid out as follows.
 
 | Path | Content |
 |---|---|
-| leantank/ | specification reader, equations, spiral model, characterisation, sizing, command line |
-| leantank/layout/ | array compiler: plan, netlister and tiler |
+| leantank/ | specification reader, equations, spiral model, characterisation, sizing, own LVS and extraction, command line |
+| leantank/layout/ | array compiler: plan, netlister and tiler, and the spiral generator |
 | specs/ | tank specifications |
 | benches/ | ngspice benches run by signoff |
-| rules/ | own layout checks |
+| models/ | the inductor3 subcircuit |
+| rules/ | own layout checks and the rule added to the LVS deck copy |
 | signoff/ | signoff configuration, the copied specification and the pending list |
 | tests/ | pytest; `tests/cases` holds own inputs and `tests/faults` the planted faults |
 | views/ | committed small views, checked against the build by signoff |
