@@ -24,6 +24,18 @@ def build_folder(spec, base):
     return Path(base) / spec.name
 
 
+def read(path):
+    """The specification, with the spiral's drawing rules checked before anything is written."""
+    from .layout import spiral
+
+    spec = tank_spec.load(path)
+    try:
+        spiral.winding(spec.inductor)
+    except spiral.SpiralError as error:
+        raise tank_spec.SpecError(f"{path}: {error}") from error
+    return spec
+
+
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
@@ -62,12 +74,12 @@ def draw(record, folder):
 # Commands
 # ------------------------------------------------------------------------------
 def command_check(arguments):
-    spec = tank_spec.load(arguments.spec)
+    spec = read(arguments.spec)
     print(f"{arguments.spec}: {spec.name} read without error")
 
 
 def command_build(arguments):
-    spec = tank_spec.load(arguments.spec)
+    spec = read(arguments.spec)
     record = size(spec, arguments.build)
     draw(record, build_folder(spec, arguments.build))
     print(f"leantank: built {build_folder(spec, arguments.build)}")

@@ -62,3 +62,15 @@ def test_plan_refusal_is_one_line(tmp_path, capsys, monkeypatch):
     assert cli.main(["--build", str(tmp_path / "build"), "build"]) == 1
     message = capsys.readouterr().err.strip().splitlines()
     assert message == ["leantank: sizing: core.pair.fingers is 3, must be even"]
+
+
+def test_spiral_rule_refused_before_writing(tmp_path, capsys):
+    text = (Path(__file__).parent.parent / "specs" / "ism_2g4.toml").read_text()
+    narrow = tmp_path / "narrow_hole.toml"
+    narrow.write_text(text.replace("outer_um  = 300", "outer_um  = 210"))
+    build = tmp_path / "build"
+
+    assert cli.main(["--build", str(build), "build", str(narrow)]) == 2
+    message = capsys.readouterr().err.strip().splitlines()
+    assert len(message) == 1 and "inductor.outer_um" in message[0]
+    assert not build.exists()
