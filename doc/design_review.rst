@@ -67,8 +67,9 @@ a later step says so, and its item stays in ``signoff/pending`` until then.
      - critical
      - Band bench apart from tune, faults caught without rerunning the tune
        bench, bounded transients, and a measured budget.
-     - This step's CI time is recorded in the closing note of the step. The
-       measured budget on the whole block is not built yet (step 3).
+     - A clean-clone ``.ci/run`` held to two cores (``taskset``) took 129 s
+       with the core alone and 247 s with the spiral added. The measured
+       budget on the whole block is not built yet (step 3).
    * - R7
      - Leeson's figure misses the upconverted noise of the varactor bias
        network, about 10 dB optimistic.
