@@ -47,30 +47,26 @@ def deck(header, netlist, analysis, results):
     ]) + "\n"
 
 
-def differential(folder, name, parameters, corner=TYPICAL, freq_hz=BAND_HZ):
-    """Impedance from LA to LB with LB and B grounded, as L and R."""
+def impedance(folder, name, instance, corner, freq_hz):
+    """Impedance into LA as L and R, with the other pins as the instance line ties them."""
     text = deck(ngspice.corner_header(corner),
-                ["V1 la 0 dc 0 ac 1",
-                 f"X1 la lc 0 0 inductor3 {parameters}"],
+                ["V1 la 0 dc 0 ac 1", instance],
                 [f"ac lin 1 {freq_hz:g} {freq_hz:g}",
                  "let z = v(la) / (-i(V1))",
                  f"let l_h = imag(z) / (2 * pi * {freq_hz:g})",
                  "let r_ohm = real(z)"],
                 ["l_h", "r_ohm"])
     return ngspice.run(text, folder, name)
+
+
+def differential(folder, name, parameters, corner=TYPICAL, freq_hz=BAND_HZ):
+    """Impedance from LA to LB with LB and B grounded."""
+    return impedance(folder, name, f"X1 la lc 0 0 inductor3 {parameters}", corner, freq_hz)
 
 
 def centre_tap(folder, name, parameters, corner=TYPICAL, freq_hz=BAND_HZ):
     """Impedance from LA to LC with LB open."""
-    text = deck(ngspice.corner_header(corner),
-                ["V1 la 0 dc 0 ac 1",
-                 f"X1 la 0 lb 0 inductor3 {parameters}"],
-                [f"ac lin 1 {freq_hz:g} {freq_hz:g}",
-                 "let z = v(la) / (-i(V1))",
-                 f"let l_h = imag(z) / (2 * pi * {freq_hz:g})",
-                 "let r_ohm = real(z)"],
-                ["l_h", "r_ohm"])
-    return ngspice.run(text, folder, name)
+    return impedance(folder, name, f"X1 la 0 lb 0 inductor3 {parameters}", corner, freq_hz)
 
 
 def substrate(folder, name, parameters, corner=TYPICAL, freq_hz=BAND_HZ):
