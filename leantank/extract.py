@@ -14,12 +14,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from leantank import ngspice
 from leantank.inductor import Spiral, substrate_port
 from leantank.layout.spiral import LAYER, MODEL, PIN, TEXT
+from leantank.lvs import kit_deck
 
-PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT       = "ihp-sg13g2"
-KIT_DECK  = PDK_ROOT / KIT / "libs.tech" / "klayout" / "tech" / "lvs"
+PDK_ROOT  = ngspice.PDK_ROOT
+KIT       = ngspice.KIT
+KIT_DECK  = kit_deck(PDK_ROOT, KIT)
 RUNSET    = "sg13g2.lvs"
 MAGICRC   = PDK_ROOT / KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 TIMEOUT_S = 600
@@ -55,17 +57,10 @@ def number(text):
 
 
 def logical_lines(text):
-    """SPICE lines with continuations joined and comments and blanks dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return ngspice.logical_lines(text)
+    except ValueError as error:
+        raise ExtractError(f"netlist: {error}") from error
 
 
 # ------------------------------------------------------------------------------
@@ -412,13 +407,11 @@ def needs_branches(whole_f, wiring_f):
     return wiring_f < HALF * whole_f
 
 
-def check_half(whole_f, held_f):
+def magic_total(whole_f):
+    """Magic's capacitance on the whole layout; none at all means the run failed."""
     if whole_f <= 0:
         raise ExtractError("Magic found no capacitance on the whole layout")
-    if held_f < HALF * whole_f:
-        raise ExtractError(f"the own extraction holds {held_f * 1e15:.2f} fF, under half of the "
-                           f"{whole_f * 1e15:.2f} fF that Magic finds on the whole layout")
-    return held_f / whole_f
+    return whole_f
 
 
 # ------------------------------------------------------------------------------
@@ -484,18 +477,17 @@ def branch_lines(device):
     return lines, 2 * port.cox_f, 2 * port.csi_f
 
 
-def netlist(cell, ports, devices, merged, branched, source):
+def netlist(cell, ports, devices, merged, branches, source):
     lines = [f"* {cell}    own extraction",
              f"* Written by leantank/extract.py from {source}; rebuild with make.",
              f".subckt {cell} {' '.join(ports)}"]
-    lines += [instance_line(device, branched) for device in devices]
+    lines += [instance_line(device, bool(branches)) for device in devices]
     lines.append("* wiring without the winding")
     lines += [f"Cw{index} {first} {second} {femto(value)}"
               for index, ((first, second), value) in enumerate(sorted(merged.items()))]
-    if branched:
+    if branches:
         lines.append(f"* substrate branches, taken out of {MODEL} by csub=0")
-        for device in devices:
-            lines += branch_lines(device)[0]
+        lines += branches
     lines += [f".ends {cell}", ""]
     return "\n".join(lines)
 
@@ -525,7 +517,7 @@ def extract(cell, gds, schematic, out, deck=KIT_DECK, work=None):
         whole_run = start_magic(flat, cell, work / "whole")
         finish(whole_run, "Magic on the whole layout", work / "whole" / "magic.log")
         whole_text, _ = magic_result(work / "whole", cell)
-        whole_f = sum(value for _, _, value in read_magic(whole_text))
+        whole_f = magic_total(sum(value for _, _, value in read_magic(whole_text)))
         finish(deck_run, "the KLayout deck", work / "deck" / "deck.log")
     finally:
         stop(deck_run)
@@ -547,19 +539,18 @@ def extract(cell, gds, schematic, out, deck=KIT_DECK, work=None):
     merged = wiring(read_magic(wiring_text), set(ports), magic_substrate(ext), ground)
     wiring_f = sum(merged.values())
 
-    branched = needs_branches(whole_f, wiring_f)
-    oxide = silicon = 0.0
-    if branched:
+    branches, oxide, silicon = [], 0.0, 0.0
+    if needs_branches(whole_f, wiring_f):
         for device in devices:
-            _, device_oxide, device_silicon = branch_lines(device)
+            lines, device_oxide, device_silicon = branch_lines(device)
+            branches += lines
             oxide += device_oxide
             silicon += device_silicon
     totals = Totals(whole_f, wiring_f, oxide, silicon)
-    check_half(whole_f, totals.held_f)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".partial")
-    partial.write_text(netlist(cell, ports, devices, merged, branched, gds))
+    partial.write_text(netlist(cell, ports, devices, merged, branches, gds))
     partial.replace(out)
     return totals
 

@@ -19,6 +19,26 @@ class SimulationError(RuntimeError):
     pass
 
 
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments and blanks dropped.
+
+    Inline ';' and '$' comments are kept, because extracted net and device
+    names carry '$'.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def corner_header(corner, mismatch=False):
     """Model library lines for one corner of leantank.corners."""
     suffix = "_mismatch" if mismatch else ""

@@ -26,19 +26,10 @@ class ReportError(ValueError):
 # Netlist
 # ------------------------------------------------------------------------------
 def _lines(text):
-    """Logical lines with comments removed and continuations joined."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise ReportError("netlist starts with a continuation line")
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
+    try:
+        return ngspice.logical_lines(text)
+    except ValueError as error:
+        raise ReportError(f"netlist: {error}") from error
 
 
 def subcircuits(text):

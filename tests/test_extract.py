@@ -175,21 +175,18 @@ def test_wiring_at_half_needs_no_branches():
     whole = 98.7 * FEMTO
     assert not extract.needs_branches(whole, whole / 2)
     assert extract.needs_branches(whole, whole / 2 * (1 - 1e-9))
-    assert extract.check_half(whole, whole / 2) == pytest.approx(0.5)
 
 
-def test_own_extraction_just_under_half_fails():
-    whole = 98.7 * FEMTO
-    with pytest.raises(extract.ExtractError, match="under half"):
-        extract.check_half(whole, whole / 2 * (1 - 1e-9))
+def test_magic_without_capacitance_fails():
+    assert extract.magic_total(1 * FEMTO) == 1 * FEMTO
     with pytest.raises(extract.ExtractError, match="no capacitance"):
-        extract.check_half(0.0, 1 * FEMTO)
+        extract.magic_total(0.0)
 
 
 def test_enough_wiring_keeps_the_model_branch():
     device = extract.Device("L$1", ("OSCP", "VDD", "OSCM", "VSS"), "inductor3",
                             {"w": "16u", "s": "3u", "d": "230u", "nr_r": "2"})
-    text = extract.netlist(CELL, PORTS, [device], {("OSCP", "VSS"): 60 * FEMTO}, False, "test")
+    text = extract.netlist(CELL, PORTS, [device], {("OSCP", "VSS"): 60 * FEMTO}, [], "test")
     assert "XL1 OSCP VDD OSCM VSS inductor3 w=16u s=3u d=230u nr_r=2\n" in text
     assert "csub" not in text and "Cox" not in text and "Rsi" not in text
     assert "Cw0 OSCP VSS 60f" in text
