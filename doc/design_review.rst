@@ -51,10 +51,19 @@ built yet names the item of ``signoff/pending`` that stays open until it is.
      - Varactor bias levels taken from a 1.4 V peak sketch leave array B
        uninverted at the real swing, and a divider drifts against |Vtp|.
      - major
-     - Levels chosen from the large-signal C-V at the design's amplitude,
-       with |Vtp| replicas in the bias generator.
-     - Not built yet (``unbuilt:cell:leantank_tune``): the tune bench at
-       fast_hot and slow_cold (``leantank:spec:kvco_linearity*``).
+     - Levels chosen from the large-signal C-V at the design's amplitudes,
+       characterised in the unit's own circuit at every corner, and a bias
+       generator whose levels follow a diode-connected replica on a stiff
+       divider tap.
+     - ``tests/test_tuning.py`` (level choice on a made-up C-V),
+       ``tests/test_generator.py`` (levels and their follow), and
+       ``doc/study/tune_check.out`` (the sized arrays in an ideal tank:
+       frequency within 0.6% and KVCO deviation 24.7% predicted against
+       20.9% simulated at typical). The replica follows 0.72 to 0.78 of a
+       |Vtp| move at the lower levels but only 0.44 at 1.15 V, where the
+       50 mV of headroom leaves its feed resistor near its own 1/gm. The tune
+       bench at fast_hot and slow_cold is not built yet
+       (``leantank:spec:kvco_linearity*``).
    * - R5
      - Dead, flat or missing cases had no failing figure, so a dead
        oscillator could pass start-up and a cut could void the run.
@@ -77,8 +86,10 @@ built yet names the item of ``signoff/pending`` that stays open until it is.
        network, about 10 dB optimistic.
      - major
      - FM term for each node that modulates a capacitance, and MIM
-       decoupling of VBA and VBB.
-     - Not built yet (``leantank:spec:phase_noise*``).
+       decoupling of every varactor level.
+     - Each level and VBS is decoupled to VSS by MIM for a 10 MHz corner
+       with its Thevenin resistance (``tests/test_generator.py``). The FM
+       term is not built yet (``leantank:spec:phase_noise*``).
    * - R8
      - A fixed 11 mohm/sq sheet with no temperature term flattered R and Q at
        slow_hot.
@@ -95,16 +106,19 @@ built yet names the item of ``signoff/pending`` that stays open until it is.
      - critical
      - Units on different nets at least 1.72 um apart, units on the same
        nets sharing plates.
-     - Not built yet (``unbuilt:fault:mim_spacing_cut``): DRC and LVS of a
-       2 x 2 bank tile and the mim_spacing_cut fault.
+     - Coupling units of leantank_tune share their plates within one array
+       side and sit at least 1.72 um from other nets; signoff's drc and lvs
+       of leantank_tune pass. The bank's 2 x 2 tile and the mim_spacing_cut
+       fault are not built yet (``unbuilt:fault:mim_spacing_cut``).
    * - R10
      - An own extraction that differs from the schematic is refused, so no
        row of leantank_vco can catch a layout open.
      - major
      - The VCTRL cut is caught on the Magic-extracted tuning cell by
        predicted_cvar_span, with rshunt keeping the run solvable.
-     - Not built yet (``unbuilt:fault:vctrl_open_spec``): ``signoff run
-       --only faults``.
+     - ``signoff run``: vctrl_open_lvs is caught by lvs of leantank_tune and
+       vctrl_open_spec by predicted_cvar_span, the varactor bench setting
+       rshunt so that the floating gate net still gives a figure.
    * - R11
      - The kit's deck misreads 3- and 4-turn inductor3 spirals, so a 3-turn
        default could never pass LVS.
@@ -155,8 +169,12 @@ built yet names the item of ``signoff/pending`` that stays open until it is.
      - Choose the number of arrays and their levels from the large-signal
        C-V at the least and greatest corner amplitudes, with the third array
        included unless two pass at both.
-     - The sketch's sweep script, run once by hand with those tails. The
-       tuning cell is not built yet, so the case stays in the reason of ``leantank:spec:kvco_linearity*`` in ``signoff/pending``.
+     - The sketch's sweep script, run once by hand with those tails, and
+       ``tests/test_tuning.py`` (two arrays at large amplitudes, three or more
+       at a small one, with the amplitudes and corners given in both orders).
+       The tool holds 28% at typical at the least and greatest amplitude over
+       the corners and prints every corner's own figure; slow_cold misses
+       (see T3), so the case stays in ``leantank:spec:kvco_linearity*``.
 
 Review of the core and the spiral
 ---------------------------------
@@ -301,9 +319,10 @@ from ``make`` on the default specification, whose design check is kept in
      - Default spiral 300 um, 3 turns, 12 um wide, 2 um space (4.255 nH),
        which the kit's deck reads exactly, and the tail sized on the whole
        tank's Rp: spiral with its routes (0.20 ohm a side, an estimate), its
-       substrate branch, and the tuning capacitance at Q 40 (an estimate).
-       The least predicted swing is 0.709 Vpp (slow_hot, code 1, VCTRL
-       0.2 V) at 2.75 mA from VDD at typical with the allowance.
+       substrate branch, and the tuning capacitance: the varactor arrays
+       with their characterised loss, and Q 40 (an estimate) for the rest.
+       The least predicted swing is 0.715 Vpp (slow_hot, code 1, VCTRL
+       0.2 V) at 2.61 mA from VDD at typical with the bias generator.
      - ``tests/test_spiral_deck.py`` (the default read as w 12, s 2, d 220,
        nr_r 3), ``tests/test_budget.py`` (Rp's parts by hand),
        ``tests/test_core_swing.py`` (0.770 Vpp predicted against 0.777 Vpp
@@ -324,22 +343,22 @@ from ``make`` on the default specification, whose design check is kept in
        state (code 1 at VCTRL 0.2 V with B1 low, code 3 with B1 high), from
        the tank-capacitance budget.
      - ``tests/test_sizing.py`` (least over the low ends, Rp rising with
-       frequency); the design check at slow_hot, code 3: 0.770 Vpp
-       predicted, 0.765 Vpp simulated.
+       frequency); the design check at slow_hot, code 3: 0.773 Vpp
+       predicted, 0.754 Vpp simulated.
    * - R15
      - The peaks at the highest setting of fast_cold pass 1.5 V with one
        tail sized for R14.
      - major
      - Uncapped peaks at the highest frequency of each tail state, and a
        tail segment switched by B1 (6 units beside 32).
-     - Design check at fast_cold: 1.438 V predicted and 1.338 V simulated at
-       code 2, VCTRL 1.0 V with B1 high; 1.326 V and 1.271 V at code 0.
+     - Design check at fast_cold: 1.403 V predicted and 1.303 V simulated at
+       code 2, VCTRL 1.0 V with B1 high; 1.295 V and 1.235 V at code 0.
    * - R16
      - A model without its skin term, or with the one-sided skin R alone,
        would hide stress.
      - major
      - Peaks printed twice, with the model's R and with a two-sided skin R.
-       The lower bound reaches 1.824 V at fast_cold, over the 1.5 V target,
+       The lower bound reaches 1.784 V at fast_cold, over the 1.5 V target,
        and is printed, not held.
      - ``tests/test_budget.py`` (effective thickness on one and both faces
        by hand); the report's settings table.
@@ -347,8 +366,12 @@ from ``make`` on the default specification, whose design check is kept in
      - A span put in series with the coupling capacitor reads up to 24%
        high.
      - major
-     - Not built yet (``leantank:spec:predicted_cvar_span*``).
-     - The varactor bench's hand check, not written yet.
+     - The tool's span puts each end of each array in series with its
+       coupling and subtracts the two.
+     - ``tests/test_tuning.py`` (span by hand on a made-up table, and the
+       span-in-series recipe shown to differ by more than 5%),
+       ``tests/test_span_ratio.py``, and predicted_cvar_span in every
+       ``signoff run``.
    * - R18
      - One tail cannot hold both the lowest setting's swing and the highest
        setting's peaks.
@@ -363,5 +386,84 @@ from ``make`` on the default specification, whose design check is kept in
    * - R19
      - The varactor channel node forward-biases its n-well at fast_cold.
      - major
-     - Not built yet (``unbuilt:cell:leantank_tune``).
-     - The peak table of the tuning cell, not written yet.
+     - The channel's greatest voltage over its n-well is held under 0.3 V
+       at every corner's uncapped peak amplitude, and the gate-to-channel
+       peak under 1.5 V, by the choice of levels and couplings (the top
+       array couples through 4 um units).
+     - The report's tuning table (0.281 V at fast_cold, 0.702 V a node) and
+       ``doc/study/tune_check.out`` (+0.266 V over VDD on the top array in
+       the ideal-tank transient at fast_cold, 0.700 V a node).
+
+Varactor arrays and bias generator
+----------------------------------
+
+The tuning cell's arrays and bias generator were built from the characterised
+unit, and the findings below came from their own checks. The figures come from
+``make`` on the default specification and from ``doc/study/tune_check.out``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - The varactor unit characterised as a lone finger overstates the
+       junction capacitance of an array side, which is drawn as one device
+       of many fingers sharing their diffusions; at VCTRL 1.0 V the channel
+       capacitance came out about 25% high.
+     - major
+     - The unit is taken from an eight-finger device with eight coupling
+       units.
+     - ``doc/study/tune_check.out``: the .ac of the sized schematic arrays
+       gives the record's span within 0.1%.
+   * - T2
+     - The kit's rhigh spreads its capacitance along its body, so at
+       2.45 GHz the channel end sees about 4 uS however long the resistor
+       is, and a longer resistor no longer raises the arrays' Q. A 1/R model
+       put Q at 215 where .ac gave 135.
+     - major
+     - The rhigh's own admittance at 2.45 GHz is characterised at six lengths
+       and used in Q and in the span, and the Q target is 100 for each array
+       at VCTRL 1.0 V, which the resistors reach at 28 to 115 um.
+     - ``doc/study/tune_check.out`` (Q predicted against .ac of the sized
+       arrays).
+   * - T3
+     - At slow_cold the varactor's threshold is about 65 mV above typical
+       while VDD is 1.14 V, so the top level cannot rise with it and no
+       array's C-V reaches VCTRL 0.7 to 0.9 V. The tool predicts a KVCO
+       deviation near 45% there.
+     - major
+     - None in this cell: the top level already sits within about 15 mV of
+       VDD at slow_cold. The levels are held to 28% at the least and greatest
+       amplitude over the corners at typical, and every corner's own figure
+       is printed beside the 30% row.
+     - ``leantank:spec:kvco_linearity*`` in ``signoff/pending``, with the
+       predicted figure; the report's tuning table.
+   * - T4
+     - A generator whose replica stands on the lower resistor of its own
+       feed follows only 0.26 to 0.56 of a threshold move, because the tap
+       falls as the level rises.
+     - major
+     - Each tap is set by its own rppd divider and the replica has a feed
+       resistor of its own. The lower levels follow 0.72 to 0.78; the
+       1.15 V level follows 0.44, because 50 mV of headroom leaves its feed
+       near the replica's own 1/gm. A current-source feed would do better
+       and is not built.
+     - ``tests/test_generator.py`` (the follow of every level is an
+       expected miss at 0.8, kept as a strict xfail).
+   * - T5
+     - The channel nets ran through the cell's full-width routing channel to
+       their bias resistors, and Magic found 16 to 70 fF of wiring on each,
+       which took the span to 0.61 of the prediction.
+     - critical
+     - The bias resistors sit beside their arrays, so the channel nets stay
+       local. Magic then finds 8.2 to 11.1 fF on each channel node, of which
+       2.3 to 3.3 fF lies across its own coupling, and the span is 0.857 to
+       0.877 of the prediction over the corners.
+     - predicted_cvar_span in ``signoff run``, and
+       ``tests/test_layout_tune.py`` (no channel-net shape in the routing
+       channel or outside its own n-well).

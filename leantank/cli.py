@@ -106,15 +106,26 @@ def draw_core(record, folder):
     tile(plan_path, folder / "leantank_core.gds")
 
 
-def tile(plan_path, gds):
-    """leantank_core's GDS from a layout plan, drawn by the tiler in KLayout."""
+def draw_tune(record, folder):
+    """leantank_tune's plan, netlist and GDS from the sizing record's tuning cell."""
+    from .layout import tune
+
+    layout_plan = tune.tune_plan(record)
+    plan_path = folder / "tune_plan.json"
+    plan_path.write_text(json.dumps(layout_plan, indent=1) + "\n")
+    (folder / "leantank_tune.spice").write_text(tune.tune_netlist(layout_plan))
+    tile(plan_path, folder / "leantank_tune.gds", script="tune_tiler.py")
+
+
+def tile(plan_path, gds, script="tiler.py"):
+    """A cell's GDS from its layout plan, drawn by a tiler script of leantank/layout in KLayout."""
     if shutil.which("klayout") is None:
         raise BuildError("klayout is not on PATH")
     gds = Path(gds)
     gds.unlink(missing_ok=True)
     try:
         done = subprocess.run(
-            ["klayout", "-zz", "-r", str(ROOT / "leantank" / "layout" / "tiler.py"),
+            ["klayout", "-zz", "-r", str(ROOT / "leantank" / "layout" / script),
              "-rd", f"plan={plan_path}", "-rd", f"gds={gds}"],
             env=kit.environment(), capture_output=True, text=True, timeout=TILER_TIMEOUT_S)
     except subprocess.TimeoutExpired as error:
@@ -161,6 +172,7 @@ def command_build(arguments):
     record = size(spec, arguments.build)
     folder = build_folder(spec, arguments.build)
     draw_core(record, folder)
+    draw_tune(record, folder)
     draw_spiral(spec, folder)
     print(f"leantank: built {folder}")
 
@@ -188,7 +200,7 @@ def command_report(arguments):
     folder = build_folder(spec, arguments.build)
     record = load_record(spec, arguments.spec, arguments.build)
     for table in (report.target_lines, report.corner_table, report.settings_table,
-                  report.budget_table,
+                  report.budget_table, report.tune_table,
                   report.spiral_table, report.coverage_table, report.estimates_table):
         print(table(record))
     print(report.typical_table(record, folder / "leantank_core.spice", folder / "report"))
@@ -201,7 +213,7 @@ def main(argv=None):
     for name, function, text in (
             ("check",  command_check,  "read and validate a specification"),
             ("folder", command_folder, "print the folder that a build writes"),
-            ("build",  command_build,  "size the core, draw it and the spiral, extract the spiral"),
+            ("build",  command_build,  "size the block, draw the core, tuning cell and spiral"),
             ("lvs",    command_lvs,    "own LVS of the built spiral"),
             ("report", command_report, "predictions beside ngspice at typical")):
         sub = commands.add_parser(name, help=text)

@@ -14,7 +14,7 @@ CORNER    = (("itail_ma", "itail mA"), ("itail_b1_ma", "B1 high mA"), ("iref_ma"
              ("gm_ms", "gm mS"), ("gds_ms", "gds mS"), ("rp_ohm", "Rp ohm"),
              ("startup_margin", "start-up"), ("swing_vpp", "swing Vpp"),
              ("vgd_peak_v", "Vgd peak V"), ("vds_peak_v", "Vds peak V"),
-             ("core_dc_ma", "core dc mA"), ("core_ma", "with allowance mA"))
+             ("core_dc_ma", "core dc mA"), ("core_ma", "with generator mA"))
 SETTING   = (("freq_ghz", "f GHz", 3), ("c_tune_ff", "Ctune fF", 0),
              ("rp_spiral_ohm", "Rp spiral", 0), ("rp_substrate_ohm", "Rp subst.", 0),
              ("rp_tune_ohm", "Rp tune", 0), ("rp_ohm", "Rp ohm", 0), ("itail_ma", "itail mA", 3),
@@ -308,18 +308,79 @@ def target_lines(record):
                  "vgd_peak_v": basis.get("peak_max_v"), "vds_peak_v": basis.get("peak_max_v")}[key]
         bound = _number(bound, f"target of {key}")
         sense = "at least" if least else "at most"
-        lines.append(f"{text:<28} {values[name]:7.3f} {unit:<3} at {name:<10} "
+        lines.append(f"{text:<32} {values[name]:7.3f} {unit:<3} at {name:<10} "
                      f"({sense} {bound:g}{' ' + unit if unit else ''})")
     typical = predictions.get("typical")
     if not isinstance(typical, dict):
         raise ReportError("sizing record has no predictions at typical")
     core = _number(typical.get("core_ma"), "core_ma at typical")
     budget = _number(basis.get("budget_ma"), "budget_ma")
-    allowance = _number(basis.get("allowance_ma"), "allowance_ma")
-    lines.append(f"{'core current, B1 high':<28} {core:7.3f} mA  at typical    "
-                 f"(at most {budget:g} mA, with {allowance:.2f} mA allowed for the bias "
-                 f"generator and drivers)")
+    generator = _number(typical.get("generator_ma"), "generator_ma at typical")
+    lines.append(f"{'core current, B1 high':<32} {core:7.3f} mA  at typical    "
+                 f"(at most {budget:g} mA, with {generator:.3f} mA of bias generator)")
+
+    tune = _table_of(record, "tune")
+    rows = _table_of(tune, "corners")
+    for key, text, bound_key, unit in (("forward_v", "greatest varactor forward bias",
+                                        "forward_max_v", "V"),
+                                       ("gate_peak_v", "greatest varactor gate peak",
+                                        "peak_max_v", "V")):
+        values = {name: _number(row.get(key), f"{key} at {name}") for name, row in rows.items()}
+        name = max(values, key=values.get)
+        bound = _number(basis.get(bound_key), f"target of {key}")
+        lines.append(f"{text:<32} {values[name]:7.3f} {unit:<3} at {name:<10} "
+                     f"(at most {bound:g} {unit})")
+    target = _number(basis.get("kvco_target_pct"), "kvco_target_pct")
+    for case in tune.get("kvco_over_corners") or []:
+        value = _number(case.get("kvco_dev_pct"), "kvco_dev_pct over corners")
+        amplitude = _number(case.get("amplitude_v"), "amplitude over corners")
+        lines.append(f"{'KVCO, ' + case.get('end', '?'):<32} {value:7.1f} %   at typical"
+                     f"    (at most {target:g} %, {amplitude:.3f} V a node)")
     return "\n".join(lines) + "\n"
+
+
+TUNE_CORNER = (("kvco_least_pct", "KVCO dev least %", 1),
+               ("kvco_greatest_pct", "KVCO dev greatest %", 1),
+               ("amplitude_least_v", "least V", 3), ("amplitude_greatest_v", "greatest V", 3),
+               ("amplitude_peak_v", "peak V", 3), ("forward_v", "forward V", 3),
+               ("gate_peak_v", "gate V", 3), ("q_least", "Q least C", 0),
+               ("q_array_least", "least array Q", 0),
+               ("generator_ma", "generator mA", 3))
+
+
+def tune_table(record):
+    """The varactor arrays, and their predicted figures at every corner."""
+    tune = _table_of(record, "tune")
+    arrays = tune.get("arrays")
+    if not isinstance(arrays, list) or not arrays:
+        raise ReportError("sizing record has no varactor arrays")
+    rows = [("array", "units a side", "level V", "coupling um", "rhigh um")]
+    for array in arrays:
+        coupling = array.get("coupling") or {}
+        bias = array.get("bias") or {}
+        rows.append((str(array.get("name")), str(array.get("units")),
+                     f"{_number(array.get('level_v'), 'level_v'):.2f}",
+                     f"{_number(coupling.get('w_um'), 'coupling'):g}",
+                     f"{_number(bias.get('l_um'), 'rhigh length'):g}"))
+    text = _aligned(rows)
+
+    found = _table_of(tune, "corners")
+    span = _table_of(tune, "span")
+    limit = 30.0
+    rows = [("corner", "levels V") + tuple(label for _, label, _ in TUNE_CORNER)
+            + ("span fF", "row limit %")]
+    for name, row in found.items():
+        levels = row.get("levels_v")
+        if not isinstance(levels, list):
+            raise ReportError(f"sizing record has no levels at {name}")
+        cells = [name, " ".join(f"{_number(level, 'level'):.3f}" for level in levels)]
+        cells += [_cell(row, key, digits, name) for key, _, digits in TUNE_CORNER]
+        cells.append(_cell(span.get(name), "span_ff", 1, f"span at {name}"))
+        worst = max(_number(row.get("kvco_least_pct"), "kvco"),
+                    _number(row.get("kvco_greatest_pct"), "kvco"))
+        cells.append(f"{limit:g}" + (" (over)" if worst > limit else ""))
+        rows.append(tuple(cells))
+    return text + "\n" + _aligned(rows)
 
 
 def spiral_table(record):

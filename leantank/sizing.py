@@ -8,7 +8,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import greenhouse, inductor, kit, ngspice, tank, units
+from . import greenhouse, inductor, kit, ngspice, tank, tuning, units, varactor
 from .spec import SpecError
 
 # ------------------------------------------------------------------------------
@@ -18,7 +18,7 @@ SWING_MIN_VPP    = 0.70       # Vpp at the weakest corner, over the 0.6 Vpp row
 SWING_SPAN       = 0.03       # accepted overshoot of SWING_MIN_VPP by the base tail
 STARTUP_MIN      = 0.60       # (gm / 2) / (1 / Rp + gds / 2) - 1 at the weakest setting
 PEAK_MAX_V       = 1.50       # pair gate-drain and drain-source peaks of the 1.2 V devices
-ALLOWANCE_MA     = 0.30       # bias generator and bank drivers
+ALLOWANCE_MA     = 0.30       # bias generator and bank drivers, until the generator is sized
 COVER_MARGIN     = 0.01       # band ends widened by this fraction in the budget
 ATTEMPTS         = 10
 BUDGET_PASSES    = 8
@@ -27,16 +27,20 @@ BUDGET_TOL_F     = 3e-15      # pair capacitance settled between budget passes
 # ------------------------------------------------------------------------------
 # Estimates, until the tuning cell and the block's routes are characterised
 # ------------------------------------------------------------------------------
-Q_TUNE           = 40.0       # tuning capacitance, at every corner
+Q_TUNE           = 40.0       # bank and fixed tuning capacitance, at every corner
 ROUTE_OHM        = 0.20       # tank route on each side, in series with the spiral
 WIRING_FF        = 20.0       # core wiring on each tank node
 VARACTOR_SHARE   = 0.40       # share of the tuning span swept by VCTRL
 BANK_STEPS       = 3          # 2-bit bank: codes 0 to 3
+VBS_V            = 0.70       # bank drivers' clear level
+CENTRE_VCTRL_V   = 0.60       # VCTRL taken at the band centre
+AMPLITUDE_MOVE   = 0.05       # amplitude change that sizes the arrays again
 
 ESTIMATES = {
-    "q_tune":         "Q 40 at every corner, the lossy stand-in of the design study; "
-                      "the varactor arrays with megohm bias resistors gave 222 and more, "
-                      "and the bank's switch resistance is not characterised yet",
+    "q_tune":         "Q 40 at every corner for the bank and the fixed tuning capacitance, "
+                      "the lossy stand-in of the design study, because the bank's switch "
+                      "resistance is not characterised yet; the varactor arrays carry their "
+                      "own characterised loss",
     "route_ohm":      "0.20 ohm a side: four squares of TopMetal1 at the slow corners' "
                       "0.021 ohm/sq (0.084 ohm) and the rest for the TopVia1 arrays and "
                       "the Metal5 straps into the pair",
@@ -233,7 +237,7 @@ def tuning_ff(budget, corner_name, share):
 # ------------------------------------------------------------------------------
 # Tank loss
 # ------------------------------------------------------------------------------
-def tank_loss(spiral, corner, freq_hz, tune_f, faces=1):
+def tank_loss(spiral, corner, freq_hz, tune_f, faces=1, rp_tune_ohm=None):
     """Differential parallel resistance of the whole tank and its parts."""
     model = inductor.model(spiral, corner, freq_hz=freq_hz)
     omega = 2 * math.pi * freq_hz
@@ -243,34 +247,64 @@ def tank_loss(spiral, corner, freq_hz, tune_f, faces=1):
     parts = {
         "rp_spiral_ohm":    series * (1 + (reactance / series) ** 2),
         "rp_substrate_ohm": model.rp_sub_ohm,
-        "rp_tune_ohm":      2 * Q_TUNE / (omega * tune_f),
+        "rp_tune_ohm":      rp_tune_ohm if rp_tune_ohm is not None
+                            else 2 * Q_TUNE / (omega * tune_f),
     }
     parts["rp_ohm"] = 1 / sum(1 / value for value in parts.values())
     parts["series_ohm"] = series
     return parts
 
 
-def tank_settings(spec, corners, budget):
-    """Frequency and Rp at each tuning setting of every corner."""
+def tank_settings(spec, corners, budget, tune=None, amplitudes=None):
+    """Frequency and Rp at each tuning setting of every corner. With the arrays
+    sized, their large-signal capacitance at the setting's amplitude and their
+    own loss stand for the varactor share, and Q_TUNE holds for the rest."""
     spiral = spiral_of(spec)
     l_diff = budget["l_diff_nh"] * 1e-9
     centre = (spec.band.low_ghz + spec.band.high_ghz) / 2 * 1e9
+    least = tune.cvar_f("typical", 1.0, budget["count_amplitude_v"]) if tune else 0.0
     found = {}
     for corner in corners:
         row = budget["corners"][corner.name]
         rows = {}
-        for name, setting in SETTINGS.items():
-            tune = tuning_ff(budget, corner.name, setting["share"]) * 1e-15
-            freq = frequency_of(l_diff, row["fixed_ff"] * 1e-15 + tune)
-            rows[name] = {**setting, "freq_ghz": freq / 1e9, "c_tune_ff": tune * 1e15,
-                          **tank_loss(spiral, corner, freq, tune),
-                          "rp_low_r_ohm": tank_loss(spiral, corner, freq, tune, faces=2)["rp_ohm"]}
-        # band centre with the base tail, for the design check
-        tune = node_capacitance_f(l_diff, centre) - row["fixed_ff"] * 1e-15
-        rows["centre"] = {"code": None, "vctrl": None, "b1": 0, "share": None,
-                          "freq_ghz": centre / 1e9, "c_tune_ff": tune * 1e15,
-                          **tank_loss(spiral, corner, centre, tune),
-                          "rp_low_r_ohm": tank_loss(spiral, corner, centre, tune, faces=2)["rp_ohm"]}
+        cases = [(name, setting) for name, setting in SETTINGS.items()]
+        cases.append(("centre", {"code": None, "vctrl": None, "b1": 0, "share": None}))
+        for name, setting in cases:
+            if name == "centre":
+                tune_c = node_capacitance_f(l_diff, centre) - row["fixed_ff"] * 1e-15
+            else:
+                tune_c = tuning_ff(budget, corner.name, setting["share"]) * 1e-15
+            parts = {}
+            if tune is None:
+                freq = frequency_of(l_diff, row["fixed_ff"] * 1e-15 + tune_c)
+                rp_tune = None
+            else:
+                vctrl = CENTRE_VCTRL_V if name == "centre" else setting["vctrl"]
+                amplitude = amplitudes[corner.name][name]
+                cvar = tune.cvar_f(corner.name, vctrl, amplitude)
+                if name == "centre":
+                    rest = tune_c - cvar
+                else:
+                    # the plan's varactor share: least at VCTRL 1.0, its span above at 0.2
+                    span = VARACTOR_SHARE * (budget["tune_greatest_ff"]
+                                             - budget["tune_least_ff"]) * 1e-15
+                    plan_var = least + (span if vctrl == tuning.VCTRL_ENDS[0] else 0.0)
+                    rest = tune_c - row["mim_scale"] * plan_var
+                tune_c = rest + cvar
+                freq = frequency_of(l_diff, row["fixed_ff"] * 1e-15 + tune_c)
+                omega = 2 * math.pi * freq
+                rp_var = tune.rp_ohm(corner.name, vctrl, freq)
+                rp_rest = 2 * Q_TUNE / (omega * rest)
+                rp_tune = 1 / (1 / rp_var + 1 / rp_rest)
+                parts = {"vctrl": vctrl, "amplitude_v": amplitude, "c_var_ff": cvar * 1e15,
+                         "c_rest_ff": rest * 1e15, "rp_var_ohm": rp_var, "rp_rest_ohm": rp_rest}
+            rows[name] = {**setting, "freq_ghz": freq / 1e9, "c_tune_ff": tune_c * 1e15,
+                          **tank_loss(spiral, corner, freq, tune_c, rp_tune_ohm=rp_tune),
+                          "rp_low_r_ohm": tank_loss(spiral, corner, freq, tune_c, faces=2,
+                                                    rp_tune_ohm=rp_tune)["rp_ohm"],
+                          **parts}
+            if name == "centre":
+                rows[name]["vctrl"] = parts.get("vctrl")
         found[corner.name] = rows
     return found
 
@@ -433,7 +467,7 @@ def hand_itail(table, vdd_v, reference, mirror):
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
-def check(predictions, budget_ma):
+def check(predictions, budget_ma, tune=None):
     """Refuse a sizing that misses a target, naming the figure."""
     least = weakest(predictions, "swing_vpp")
     swing = predictions[least]["swing_vpp"]
@@ -450,6 +484,15 @@ def check(predictions, budget_ma):
         peak = predictions[corner][figure]
         if peak > PEAK_MAX_V:
             raise SizingError(f"{figure}: {peak:.2f} V at {corner} is over {PEAK_MAX_V:.2f} V")
+
+    if tune is not None:
+        for figure, bound in (("forward_v", tuning.FORWARD_MAX_V),
+                              ("gate_peak_v", tuning.PEAK_MAX_V)):
+            corner = greatest(tune["corners"], figure)
+            value = tune["corners"][corner][figure]
+            if value > bound:
+                raise SizingError(f"varactor {figure}: {value:.2f} V at {corner} is over "
+                                  f"{bound:.2f} V")
 
     if "typical" not in predictions:
         raise SizingError("core_ma: no typical corner to hold against current.budget_ma")
@@ -546,7 +589,7 @@ def _size_tail(spec, corners, folder, tables, settings, least_fingers=2):
                       f"(least {least:.3f} Vpp with B1 low, {lowest:.3f} Vpp with B1 high)")
 
 
-def _predict(spec, corners, tables, settings, core, branches, vtail):
+def _predict(spec, corners, tables, settings, core, branches, vtail, generator_ma=None):
     fingers = core["pair"]["fingers"]
     predictions = {}
     for corner in corners:
@@ -597,7 +640,9 @@ def _predict(spec, corners, tables, settings, core, branches, vtail):
             "vgd_peak_low_r_v": max(row["vgd_peak_low_r_v"] for row in high_ends),
             "vds_peak_low_r_v": max(row["vds_peak_low_r_v"] for row in high_ends),
             "core_dc_ma":       (current[1] + reference[1]) * 1e3,
-            "core_ma":          (current[1] + reference[1]) * 1e3 + ALLOWANCE_MA,
+            "core_ma":          (current[1] + reference[1]) * 1e3
+                                + (ALLOWANCE_MA if generator_ma is None else generator_ma[name]),
+            "generator_ma":     None if generator_ma is None else generator_ma[name],
             "gm_id":            finger["gm_s"] / finger["id_a"],
             "cnm_ff":           cnm * 1e15,
             "vtail_v":          vtail[name],
@@ -609,6 +654,57 @@ def _predict(spec, corners, tables, settings, core, branches, vtail):
     return predictions
 
 
+def amplitude_ends(predictions):
+    """Tank-node amplitudes of every corner: least and greatest of the capped
+    swing over the settings, and the uncapped peak for the junction and gates."""
+    ends = {}
+    for name, row in predictions.items():
+        swings = [setting["swing_vpp"] / 4 for setting in row["settings"].values()]
+        peaks = [tank.amplitude_v(setting["itail_ma"] * 1e-3, setting["rp_ohm"]) / 2
+                 for setting in row["settings"].values()]
+        ends[name] = {"least": min(swings), "greatest": max(swings), "peak": max(peaks)}
+    return ends
+
+
+def setting_amplitudes(predictions):
+    return {name: {setting: values["swing_vpp"] / 4 for setting, values in row["settings"].items()}
+            for name, row in predictions.items()}
+
+
+def _moved(old, new):
+    return any(abs(new[name][key] / old[name][key] - 1) > AMPLITUDE_MOVE
+               for name in new for key in new[name])
+
+
+def _size_tune(spec, corners, vunits, budget, predictions, folder, round_index, previous=None):
+    """Arrays, levels, generator and bias resistors for the amplitudes of predictions."""
+    from . import generator
+
+    by_name = {corner.name: corner for corner in corners}
+    plan = {name: [(row["fixed_ff"] + tuning_ff(budget, name, code * STEP)) * 1e-15
+                   for code in range(BANK_STEPS + 1)]
+            for name, row in budget["corners"].items()}
+    span = VARACTOR_SHARE * (budget["tune_greatest_ff"] - budget["tune_least_ff"]) * 1e-15
+    count_amplitude = predictions["typical"]["settings"]["centre"]["swing_vpp"] / 4
+    calls = []
+
+    def make_generator(levels):
+        calls.append(levels)
+        return generator.design(levels, VBS_V, spec.varactor.width_um, spec.varactor.length_um,
+                                corners, folder / f"generator{round_index}.{len(calls)}")
+
+    ends = amplitude_ends(predictions)
+    try:
+        tune, bias, chosen, shifts = tuning.size_tune(
+            vunits, {name: corner.vdd for name, corner in by_name.items()}, ends, plan,
+            budget["l_diff_nh"] * 1e-9, span, count_amplitude, make_generator,
+            previous and previous["chosen"]["arrays"], previous and previous["shifts"])
+    except ValueError as error:
+        raise SizingError(f"kvco_dev_pct: {error}") from error
+    return {"tune": tune, "generator": bias, "chosen": chosen, "ends": ends, "shifts": shifts,
+            "count_amplitude_v": count_amplitude}
+
+
 def _size_core(spec, corners, folder, cache):
     by_name = {corner.name: corner for corner in corners}
     if "typical" not in by_name:
@@ -617,37 +713,57 @@ def _size_core(spec, corners, folder, cache):
     sizes = units.UnitSizes(spec.pair.finger_um, spec.pair.length_um, MIRROR_W_UM, MIRROR_L_UM,
                             MIRROR_NG, RPPD_W_UM)
     tables = units.characterise_all(sizes, corners, folder / "runs" / "units", cache=cache)
+    varactor_cache = varactor.CACHE if cache == folder / "units" else cache.parent / "varactor"
+    vtables = varactor.characterise_all(
+        varactor.VaractorSizes(spec.varactor.width_um, spec.varactor.length_um),
+        corners, folder / "runs" / "varactor", cache=varactor_cache)
+    vunits = {name: tuning.Unit(table) for name, table in vtables.items()}
 
     # The pair's capacitance is part of the budget, and the budget sets the
     # frequencies and so the Rp that size the pair. Finger counts are even, so
-    # the passes can cycle between two counts: the greater is then kept.
+    # the passes can cycle between two counts: the greater is then kept. The
+    # arrays are sized again whenever the amplitudes move.
     cnm = {corner.name: 0.0 for corner in corners}
     least, history = 2, []
+    sized, amplitudes = None, None
     for budget_pass in range(BUDGET_PASSES):
         budget = tank_budget(spec, corners, cnm)
-        settings = tank_settings(spec, corners, budget)
+        if sized is not None:
+            budget["count_amplitude_v"] = sized["count_amplitude_v"]
+        settings = tank_settings(spec, corners, budget, sized and sized["tune"], amplitudes)
         core, branches, vtail = _size_tail(spec, corners, folder / "runs" / f"pass{budget_pass}",
                                            tables, settings, least)
-        predictions = _predict(spec, corners, tables, settings, core, branches, vtail)
+        generator_ma = None if sized is None else \
+            {name: row["current_ma"] for name, row in sized["generator"]["corners"].items()}
+        predictions = _predict(spec, corners, tables, settings, core, branches, vtail,
+                               generator_ma)
         settled = {name: row["cnm_ff"] * 1e-15 for name, row in predictions.items()}
-        if max(abs(settled[name] - cnm[name]) for name in cnm) < BUDGET_TOL_F:
+        resize = sized is None or _moved(sized["ends"], amplitude_ends(predictions))
+        if not resize and max(abs(settled[name] - cnm[name]) for name in cnm) < BUDGET_TOL_F:
             break
+        if resize:
+            budget = tank_budget(spec, corners, settled)
+            sized = _size_tune(spec, corners, vunits, budget, predictions,
+                               folder / "runs", budget_pass, sized)
+        amplitudes = setting_amplitudes(predictions)
         fingers = core["pair"]["fingers"]
         if fingers in history:
             least = max(history[history.index(fingers):] + [fingers])
         history.append(fingers)
         cnm = settled
     else:
-        raise SizingError(f"cnm_ff: the pair's capacitance did not settle within "
-                          f"{BUDGET_PASSES} budget passes (fingers {history})")
+        raise SizingError(f"cnm_ff: the pair's capacitance and the amplitudes did not settle "
+                          f"within {BUDGET_PASSES} budget passes (fingers {history})")
 
-    check(predictions, spec.current.budget_ma)
+    tune_record = tune_figures(spec, sized, predictions, budget)
+    check(predictions, spec.current.budget_ma, tune_record)
     spiral = spiral_inductance(spec)
     budget["coverage"] = {"model": coverage(spec, budget, spiral["l_sheet_nh"]),
                           "greenhouse": coverage(spec, budget, spiral["l_greenhouse_nh"])}
     return {
         "name":        spec.name,
         "core":        core,
+        "tune":        tune_record,
         "spiral":      spiral,
         "predictions": predictions,
         "budget":      budget,
@@ -657,12 +773,64 @@ def _size_core(spec, corners, folder, cache):
             "swing_min_vpp":  SWING_MIN_VPP,
             "startup_min":    STARTUP_MIN,
             "peak_max_v":     PEAK_MAX_V,
-            "allowance_ma":   ALLOWANCE_MA,
             "budget_ma":      spec.current.budget_ma,
             "weakest_swing":  weakest(predictions, "swing_vpp"),
             "weakest_start":  weakest(predictions, "startup_margin"),
             "kit":            tables["typical"]["kit"],
+            "kvco_target_pct": tuning.KVCO_TARGET_PCT,
+            "forward_max_v":  tuning.FORWARD_MAX_V,
+            "q_var_min":      tuning.Q_VAR_MIN,
         },
+    }
+
+
+def tune_figures(spec, sized, predictions, budget):
+    """The tuning cell's sizes for the layout and its predicted figures."""
+    tune, bias, chosen = sized["tune"], sized["generator"], sized["chosen"]
+    arrays = []
+    for index, (array, count, length) in enumerate(zip(tune.arrays, tune.counts, tune.lengths)):
+        side = float(array["coupling"])
+        arrays.append({"name": f"A{index + 1}", "units": count,
+                       "level_net": bias["levels"][index]["net"], "level_v": array["level_v"],
+                       "coupling": {"w_um": side, "l_um": side},
+                       "bias": {"w_um": tuning.RHIGH_W_UM, "l_um": length}})
+    corners = {}
+    for name in predictions:
+        kvco = {case["end"]: case["kvco_dev_pct"] for case in chosen["kvco"]
+                if case["corner"] == name}
+        corners[name] = {
+            "levels_v":        bias["corners"][name]["levels_v"],
+            "vbs_v":           bias["corners"][name]["vbs_v"],
+            "generator_ma":    bias["corners"][name]["current_ma"],
+            "kvco_least_pct":  kvco["least"],
+            "kvco_greatest_pct": kvco["greatest"],
+            "amplitude_least_v":    sized["ends"][name]["least"],
+            "amplitude_greatest_v": sized["ends"][name]["greatest"],
+            "amplitude_peak_v":     sized["ends"][name]["peak"],
+            "forward_v":       chosen["forward"][name],
+            "gate_peak_v":     chosen["gate"][name],
+            "q_least":         tune.q(name, tuning.VCTRL_ENDS[1]),
+            "q_array_least":   min(tuning.quality(tuning.array_admittance(
+                                   tune.units[name], array, count, level, tuning.VCTRL_ENDS[1],
+                                   length))
+                                   for array, count, level, length in zip(
+                                       tune.arrays, tune.counts, tune.levels[name],
+                                       tune.lengths)),
+            "q_greatest":      tune.q(name, tuning.VCTRL_ENDS[0]),
+        }
+    overall = [case for case in chosen["kvco"] if case["corner"] == "typical"
+               and "over corners" in case["end"]]
+    return {
+        "varactor":  {"w_um": spec.varactor.width_um, "l_um": spec.varactor.length_um, "ng": 1},
+        "arrays":    arrays,
+        "generator": {key: bias[key] for key in ("levels", "vbs")},
+        "span":      {name: tune.span(name) for name in predictions},
+        "corners":   corners,
+        "kvco_over_corners": overall,
+        "kvco_dev_pct": chosen["kvco_dev_pct"],
+        "varactor_span_ff": VARACTOR_SHARE * (budget["tune_greatest_ff"] - budget["tune_least_ff"]),
+        "count_amplitude_v": sized["count_amplitude_v"],
+        "generator_basis": bias.get("basis", {}),
     }
 
 

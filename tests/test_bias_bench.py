@@ -61,10 +61,10 @@ def test_tail_ma_against_hand_value(core, tmp_path):
     assert values["tail_b1_ma"] / values["tail_ma"] == pytest.approx(
         units / mirror["tail_units"], rel=0.03)
     print(f"bench core_dc_ma {values['core_dc_ma']:.3f} mA, sized {predicted['core_dc_ma']:.3f} mA, "
-          f"with the {record['basis']['allowance_ma']:.2f} mA allowance {predicted['core_ma']:.3f} mA")
+          f"with the {predicted['generator_ma']:.3f} mA bias generator {predicted['core_ma']:.3f} mA")
     assert values["core_dc_ma"] == pytest.approx(predicted["core_dc_ma"], rel=0.03)
     assert predicted["core_ma"] == pytest.approx(predicted["core_dc_ma"]
-                                                 + record["basis"]["allowance_ma"])
+                                                 + predicted["generator_ma"])
 
 
 def test_tail_ma_falls_to_nothing_with_pd_high(core, tmp_path):

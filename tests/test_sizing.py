@@ -390,18 +390,26 @@ def test_tables_refuse_a_damaged_record(record, table, damage):
 @pytest.mark.parametrize("order", [("slow_hot", "typical"), ("typical", "slow_hot")])
 def test_target_lines_pick_the_weakest_in_both_orders(order):
     rows = {"slow_hot": {"swing_vpp": 0.71, "startup_margin": 0.65, "vgd_peak_v": 0.4,
-                         "vds_peak_v": 0.8, "core_ma": 2.2},
+                         "vds_peak_v": 0.8, "core_ma": 2.2, "generator_ma": 0.19},
             "typical":  {"swing_vpp": 1.30, "startup_margin": 1.90, "vgd_peak_v": 0.8,
-                         "vds_peak_v": 0.9, "core_ma": 2.7}}
+                         "vds_peak_v": 0.9, "core_ma": 2.7, "generator_ma": 0.22}}
+    tune = {"slow_hot": {"forward_v": 0.10, "gate_peak_v": 1.21},
+            "typical":  {"forward_v": 0.19, "gate_peak_v": 1.10}}
     record = {"predictions": {name: rows[name] for name in order},
+              "tune": {"corners": {name: tune[name] for name in order},
+                       "kvco_over_corners": [{"end": "least over corners",
+                                              "kvco_dev_pct": 27.1, "amplitude_v": 0.18}]},
               "basis": {"swing_min_vpp": 0.7, "startup_min": 0.6, "peak_max_v": 1.5,
-                        "budget_ma": 4.0, "allowance_ma": 0.3}}
+                        "budget_ma": 4.0, "forward_max_v": 0.3, "kvco_target_pct": 28}}
     lines = report.target_lines(record).splitlines()
     assert "0.710" in lines[0] and "slow_hot" in lines[0]
     assert "0.650" in lines[1] and "slow_hot" in lines[1]
     assert "0.800" in lines[2] and "typical" in lines[2]
     assert "0.900" in lines[3] and "typical" in lines[3]
-    assert "2.700" in lines[4]
+    assert "2.700" in lines[4] and "0.220" in lines[4]
+    assert "0.190" in lines[5] and "typical" in lines[5]
+    assert "1.210" in lines[6] and "slow_hot" in lines[6]
+    assert "27.1" in lines[7]
 
     del record["basis"]["peak_max_v"]
     with pytest.raises(report.ReportError):

@@ -15,7 +15,7 @@ Two commands cover normal use. Each installs what it needs into `build/venv`
 
 | Command | Result |
 |---|---|
-| `make` | sizes the core from `specs/ism_2g4.toml`, draws `leantank_core` and `leantank_spiral`, extracts the spiral, runs the spiral's own LVS, prints the tool's predictions beside a schematic ngspice run at typical, and runs the design check |
+| `make` | sizes the block from `specs/ism_2g4.toml`, draws `leantank_core`, `leantank_tune` and `leantank_spiral`, extracts the spiral, runs the spiral's own LVS, prints the tool's predictions beside a schematic ngspice run at typical, and runs the design check |
 | `make test` | runs the tests |
 
 `make SPEC=specs/other.toml` does the same for another specification. Every
@@ -36,7 +36,7 @@ The tool itself is `leantank COMMAND [SPEC]`, with the commands below.
 | Command | Result |
 |---|---|
 | `check` | reads and validates the specification |
-| `build` | sizes the core, draws the core and the spiral, and extracts the spiral |
+| `build` | sizes the block, draws the core, the tuning cell and the spiral, and extracts the spiral |
 | `lvs` | runs the spiral's own LVS on the built design |
 | `report` | prints the predictions at every corner and beside ngspice at typical |
 | `folder` | prints the build folder of the specification |
@@ -83,13 +83,12 @@ of VDD plus half of it less the tail's DC level, and the amplitude itself. The
 peaks are also printed with the lower series resistance of a two-sided skin
 effect, as a bound, and are not held there.
 
-Until the tuning cell and the block's routes are characterised, the sizing
-uses the stated estimates below, which `leantank report` prints with their
-basis.
+Until the bank and the block's routes are characterised, the sizing uses the
+stated estimates below, which `leantank report` prints with their basis.
 
 | Estimate | Value |
 |---|---|
-| tuning capacitance quality factor | 40 at every corner |
+| quality factor of the bank and fixed tuning capacitance | 40 at every corner |
 | tank route resistance | 0.20 ohm on each side |
 | core wiring capacitance | 20 fF on each node |
 | share of the tuning span swept by VCTRL | 0.40, with bank steps of 0.20 |
@@ -104,9 +103,47 @@ the routes, a Q-40 tuning stand-in and the loads at slow_hot code 3, typical at
 prediction. Its output for the default design is kept in
 `doc/study/design_check.out`.
 
+### 2.1 Varactor arrays
+
+The fine tuning comes from two to four arrays of sg13_lv_pmos varactor units,
+each unit with its gate on VCTRL, its n-well on VDD, and its joined source and
+drain (the channel node) coupled to a tank node through cap_cmim and biased
+through rhigh from a level of its array. The unit is characterised in that
+circuit at every corner: its large-signal capacitance at the tank node from a
+transient driven at 2.45 GHz, over VCTRL 0 to 1.2 V, channel levels 0.5 to
+1.3 V, tank-node amplitudes up to 0.8 V and three coupling sizes, with the
+channel's extremes, and its small-signal admittance. The unit is taken from a
+device of eight fingers, as the arrays are drawn, and the table is cached in
+`build/cache/varactor/`.
+
+The tool picks the levels (on a 50 mV grid up to VDD less 50 mV), the coupling
+size and the unit counts so that the predicted KVCO deviation over VCTRL 0.3 to
+0.9 V stays within 28% at the least and the greatest amplitude over the
+corners, codes and VCTRL, with every channel under 0.3 V of forward bias over
+its n-well and every gate-to-channel peak under 1.5 V at each corner's
+uncapped peak amplitude. Two arrays are used only where two also hold 28% at
+every corner's own amplitudes. The unit counts give the VCTRL share of the
+tuning span from the budget, and each array's rhigh is the shortest that keeps
+its Q at 2.45 GHz at least 100 at VCTRL 1.0 V at every corner, with the
+resistor's own admittance counted. The arrays' characterised loss replaces the
+tuning estimate for their share in Rp, and the tail is sized again with it.
+
+Each level comes from a diode-connected sg13_lv_pmos replica of four unit
+widths, fed from VDD through rppd, standing on the tap of its own rppd
+divider, so that the level follows the varactor's threshold. Every level and
+the bank drivers' 0.7 V level VBS are decoupled to VSS by MIM, and the
+generator's current replaces the allowance in the core current.
+
+`leantank report` prints the arrays and, for every corner, the levels, the
+KVCO deviation at that corner's least and greatest amplitude beside the 30%
+row, the amplitudes, the forward bias, the gate peak, the arrays' Q and the
+predicted small-signal span. `doc/study/tune_check.py` drives the sized arrays
+in an ideal tank with a limited negative conductance and prints the frequency
+at each VCTRL step, the KVCO deviation and the arrays' Q beside the tool's.
+
 ## 3 Cells
 
-The build draws two cells, each with its schematic netlist, and the ports of
+The build draws three cells, each with its schematic netlist, and the ports of
 each are listed below in the order of its `.subckt` line.
 
 The core holds the cross-coupled pair in its guard ring, the tail mirror with
@@ -120,6 +157,17 @@ its segment switched by B1, and the reference with its power-down switch.
 | B1 | input | bank bit 1 (MSB), 1.2 V logic; high adds the tail segment for codes 2 and 3 |
 | OSCP | output | tank node, positive (pair drain) |
 | OSCM | output | tank node, negative (pair drain) |
+
+The tuning cell holds the varactor arrays with their couplings and bias
+resistors, and the bias generator.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.2 V, the arrays' n-wells and the bias generator |
+| VSS | supply | ground, substrate and decoupling |
+| VCTRL | input | tuning voltage, 0.2 to 1.0 V, on every varactor gate |
+| OSCP | inout | tank node, positive (coupling bottom plates) |
+| OSCM | inout | tank node, negative (coupling bottom plates) |
 
 The spiral is one inductor3 device, with its centre tap on VDD.
 
@@ -138,6 +186,11 @@ benches under `benches/` on the extracted netlists at the locked corners, and
 holds every figure to the specification in `signoff/leantank.limits.toml`.
 
     signoff run signoff/leantank.toml
+
+The varactor bench (`benches/varactor.sp`) runs .op and .ac of leantank_tune
+at VCTRL 0.2 and 1.0 V, and its post script `benches/span_ratio.py` divides the
+small-signal span at OSCP by the tool's prediction in the sizing record, which
+the row predicted_cvar_span holds to 0.8 to 1.25 at every corner.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not
 met or not built yet are listed in `signoff/pending`, which CI prints. The
