@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -397,16 +396,9 @@ def vfbo(mos_lib, path=None):
     """Nominal VFBO_PARAM of a MOS corner of the kit."""
     path = Path(path) if path is not None else kit.MODELS / "cornerMOSlv.lib"
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"generator_follow: cannot read {path} ({error.strerror})") from error
-    block = re.search(rf"^\.LIB\s+{re.escape(mos_lib)}\s*$(.*?)^\.ENDL", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    found = block and re.search(rf"^\s*\.param\s+{VFBO_PARAM}\s*=\s*([0-9.eE+-]+)\s*$",
-                                block.group(1), re.MULTILINE)
-    if not found:
-        raise SizingError(f"generator_follow: no {VFBO_PARAM} in {mos_lib} of {path}")
-    return float(found.group(1))
+        return kit.corner_param(path, mos_lib, VFBO_PARAM)
+    except ValueError as error:
+        raise SizingError(f"generator_follow: {error}") from error
 
 
 def follow_factors(values, count, where):

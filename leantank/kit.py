@@ -16,6 +16,22 @@ LVS_DECK  = KLAYOUT / "tech" / "lvs"
 MAGICRC   = ROOT / "libs.tech" / "magic" / f"{NAME}.magicrc"
 
 
+def corner_param(path, section, name):
+    """A .param of one .LIB section of a kit corner library; ValueError where
+    the file, the section or the parameter is missing."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read {path} ({error.strerror})") from error
+    block = re.search(rf"^\.LIB\s+{re.escape(section)}\s*$(.*?)^\.ENDL", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    found = block and re.search(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*([0-9.eE+-]+)\s*$",
+                                block.group(1), re.MULTILINE)
+    if not found:
+        raise ValueError(f"no {name} in {section} of {path}")
+    return float(found.group(1))
+
+
 def lvs_deck(pdk_root=PDK_ROOT, name=NAME):
     """The kit's KLayout LVS deck under another root or kit name, for tests."""
     return Path(pdk_root) / name / "libs.tech" / "klayout" / "tech" / "lvs"

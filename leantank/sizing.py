@@ -4,7 +4,6 @@
 import json
 import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -135,16 +134,9 @@ def mim_scale(cap_lib, path=None):
     key = (str(path), cap_lib)
     if key not in _MIM:
         try:
-            text = path.read_text()
-        except OSError as error:
-            raise SizingError(f"mim_scale: cannot read {path} ({error.strerror})") from error
-        block = re.search(rf"^\.LIB\s+{re.escape(cap_lib)}\s*$(.*?)^\.ENDL", text,
-                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        found = block and re.search(r"^\.param\s+cap_cpara\s*=\s*([0-9.eE+-]+)\s*$",
-                                    block.group(1), re.MULTILINE)
-        if not found:
-            raise SizingError(f"mim_scale: no cap_cpara in {cap_lib} of {path}")
-        _MIM[key] = float(found.group(1))
+            _MIM[key] = kit.corner_param(path, cap_lib, "cap_cpara")
+        except ValueError as error:
+            raise SizingError(f"mim_scale: {error}") from error
     return _MIM[key]
 
 

@@ -230,23 +230,33 @@ def characterise(sizes, corner, folder, cache=CACHE):
         runs += 1
     result = {"corner": dataclasses.asdict(corner), "sizes": dataclasses.asdict(sizes),
               "kit": kit, **parse(values, sizes)}
-
-    # Write then rename, so that a reader on another worker never sees half a file.
-    cache.mkdir(parents=True, exist_ok=True)
-    partial = stored.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-    partial.write_text(json.dumps(result, indent=1) + "\n")
-    partial.replace(stored)
+    store(stored, result, indent=1)
     return result
+
+
+def store(stored, result, indent=None):
+    """Write then rename, so that a reader on another worker never sees half a file."""
+    stored.parent.mkdir(parents=True, exist_ok=True)
+    partial = stored.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    partial.write_text(json.dumps(result, indent=indent) + "\n")
+    partial.replace(stored)
+
+
+def by_corner(function, corners, *arguments):
+    """function(*arguments[:1], corner, *arguments[1:]) at every corner side by
+    side, by corner name."""
+    corners = list(corners)
+    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    first, rest = arguments[:1], arguments[1:]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *first, corner, *rest) for corner in corners]
+        results = [future.result() for future in futures]
+    return {corner.name: result for corner, result in zip(corners, results)}
 
 
 def characterise_all(sizes, corners, folder, cache=CACHE):
     """Unit tables by corner name, one ngspice run per corner side by side."""
-    corners = list(corners)
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(characterise, sizes, corner, folder, cache) for corner in corners]
-        results = [future.result() for future in futures]
-    return {corner.name: result for corner, result in zip(corners, results)}
+    return by_corner(characterise, corners, sizes, folder, cache)
 
 
 # ------------------------------------------------------------------------------

@@ -5,12 +5,10 @@ import dataclasses
 import hashlib
 import json
 import math
-import os
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit, ngspice, units
+from . import ngspice, units
 
 ROOT      = Path(__file__).resolve().parent.parent
 CACHE     = ROOT / "build" / "cache" / "varactor"
@@ -279,17 +277,10 @@ def characterise(sizes, corner, folder, cache=CACHE):
               "kit": version, "vctrl_v": list(VCTRL_V), "levels_v": list(LEVELS_V),
               "amplitude_v": list(AMPLITUDE_V), "large": large, "small": small,
               "coupling": coupling, "rhigh": rhigh}
-    cache.mkdir(parents=True, exist_ok=True)
-    partial = stored.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-    partial.write_text(json.dumps(result) + "\n")
-    partial.replace(stored)
+    units.store(stored, result)
     return result
 
 
 def characterise_all(sizes, corners, folder, cache=CACHE):
-    corners = list(corners)
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(characterise, sizes, corner, folder, cache) for corner in corners]
-        results = [future.result() for future in futures]
-    return {corner.name: result for corner, result in zip(corners, results)}
+    """Varactor tables by corner name, the corners side by side."""
+    return units.by_corner(characterise, corners, sizes, folder, cache)

@@ -4,6 +4,8 @@
 import subprocess
 import sys
 
+import pytest
+
 from leantank import kit
 
 
@@ -36,3 +38,15 @@ def test_stop_ends_the_whole_group():
     found = subprocess.run(["pgrep", "-g", str(process.pid)], capture_output=True)
     assert found.returncode == 1
     kit.stop(process)
+
+
+def test_corner_param_reads_one_section(tmp_path):
+    library = tmp_path / "corner.lib"
+    library.write_text(".LIB low\n.param scale = 0.9\n.ENDL\n.LIB high\n.param scale = 1.1\n.ENDL\n")
+    assert kit.corner_param(library, "low", "scale") == 0.9
+    assert kit.corner_param(library, "high", "scale") == 1.1
+    for section, name in (("middle", "scale"), ("low", "other")):
+        with pytest.raises(ValueError):
+            kit.corner_param(library, section, name)
+    with pytest.raises(ValueError):
+        kit.corner_param(tmp_path / "missing.lib", "low", "scale")
