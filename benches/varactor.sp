@@ -12,7 +12,8 @@ VCT  vctrl  0  0.2
 VOP  oscp   0  dc {vdd} ac 1
 VOM  oscm   0  {vdd}
 
-X1   vdd 0 vctrl oscp oscm leantank_tune
+* both bank bits clear
+X1   vdd 0 vctrl 0 0 oscp oscm leantank_tune
 
 * rshunt puts 1e12 ohm on every node, so a cut VCTRL strap still gives a figure
 .options rshunt=1e12

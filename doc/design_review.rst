@@ -22,9 +22,10 @@ built yet names the item of ``signoff/pending`` that stays open until it is.
      - critical
      - Switch nodes biased through rhigh from the complement of the bit, made
        by an inverter for each bit inside the block.
-     - Not built yet (``unbuilt:cell:leantank_tune``): the bank-unit
-       characterisation with a VGS test at 0.9 VDD, and the band bench at
-       fast_cold and slow_hot (``leantank:spec:band_low*``).
+     - ``tests/test_bank.py`` (VGS with the bit set at least 0.9 VDD at every
+       corner; it is VDD) and the report's sub-band table (four separate
+       sub-bands at every corner). The band bench at fast_cold and slow_hot
+       is not built yet (``leantank:spec:band_low*``).
    * - R2
      - The model gave inductor3 three ports in another order than the kit's
        deck and symbol, which would exchange OSCM and VDD in LVS.
@@ -58,8 +59,8 @@ built yet names the item of ``signoff/pending`` that stays open until it is.
      - ``tests/test_tuning.py`` (level choice on a made-up C-V),
        ``tests/test_generator.py`` (levels and their follow), and
        ``doc/study/tune_check.out`` (the sized arrays in an ideal tank:
-       frequency within 0.6% and KVCO deviation 24.7% predicted against
-       20.9% simulated at typical). The replica follows 0.72 to 0.78 of a
+       frequency within 0.7% and KVCO deviation 19.0% predicted against
+       16.4% simulated at typical). The replica follows 0.72 to 0.78 of a
        |Vtp| move at the lower levels but only 0.44 at 1.15 V, where the
        50 mV of headroom leaves its feed resistor near its own 1/gm. The tune
        bench at fast_hot and slow_cold is not built yet
@@ -106,10 +107,12 @@ built yet names the item of ``signoff/pending`` that stays open until it is.
      - critical
      - Units on different nets at least 1.72 um apart, units on the same
        nets sharing plates.
-     - Coupling units of leantank_tune share their plates within one array
-       side and sit at least 1.72 um from other nets; signoff's drc and lvs
-       of leantank_tune pass. The bank's 2 x 2 tile and the mim_spacing_cut
-       fault are not built yet (``unbuilt:fault:mim_spacing_cut``).
+     - Coupling and bank units of leantank_tune share their plates within
+       one side and sit at least 1.72 um from other nets; signoff's drc and
+       lvs of leantank_tune pass. ``tests/test_layout_bank.py`` runs drc and
+       lvs on a 2 x 2 tile of bank units with alternating nets, and the
+       mim_spacing_cut fault (one unit 0.50 um from its neighbour) is caught
+       by drc in every ``signoff run``.
    * - R10
      - An own extraction that differs from the schematic is refused, so no
        row of leantank_vco can catch a layout open.
@@ -156,8 +159,11 @@ built yet names the item of ``signoff/pending`` that stays open until it is.
      - Bias the off switch nodes near 0.7 V and add the bank switches to the
        tool's peak-voltage check at every corner.
      - ``doc/study/off_switch.sp`` (run once by hand, numbers above). The
-       bank is not built yet, so the case stays in the reason of
-       ``unbuilt:cell:leantank_tune`` in ``signoff/pending``.
+       drivers bias clear nodes at VBS, and the bank's characterisation puts
+       the clear node between 0.008 and 1.389 V at fast_cold at 0.716 V a
+       node, held under 1.5 V by sizing.check with ``tests/test_sizing.py``
+       (just past 1.5 V, and the bank's peak at another corner than the
+       pair's).
    * - S3
      - Two varactor levels set at one amplitude cannot hold KVCO within 30%
        over a 3:1 spread of amplitude across the corners. The case holds: on
@@ -320,7 +326,7 @@ from ``make`` on the default specification, whose design check is kept in
        which the kit's deck reads exactly, and the tail sized on the whole
        tank's Rp: spiral with its routes (0.20 ohm a side, an estimate), its
        substrate branch, and the tuning capacitance: the varactor arrays
-       with their characterised loss, and Q 40 (an estimate) for the rest.
+       and the bank, each with its characterised loss.
        The least predicted swing is 0.715 Vpp (slow_hot, code 1, VCTRL
        0.2 V) at 2.61 mA from VDD at typical with the bias generator.
      - ``tests/test_spiral_deck.py`` (the default read as w 12, s 2, d 220,
@@ -331,8 +337,9 @@ from ``make`` on the default specification, whose design check is kept in
      - The current-sheet L is about 7% above Greenhouse's summation.
      - major
      - Both values printed, and the designed tuning range's coverage printed
-       at both. At Greenhouse's 3.949 nH the fast corners miss band_low by
-       46 and 66 MHz; that margin is printed, not sized for.
+       at both. With the bank sized, at Greenhouse's 3.949 nH the fast
+       corners miss band_low by 1 and 17 MHz; that margin is printed, not
+       sized for.
      - ``tests/test_greenhouse.py``, ``tests/test_budget.py`` (coverage
        margins and their sense).
    * - R14
@@ -419,7 +426,7 @@ unit, and the findings below came from their own checks. The figures come from
      - The unit is taken from an eight-finger device with eight coupling
        units.
      - ``doc/study/tune_check.out``: the .ac of the sized schematic arrays
-       gives the record's span within 0.1%.
+       gives the record's span within 0.8%.
    * - T2
      - The kit's rhigh spreads its capacitance along its body, so at
        2.45 GHz the channel end sees about 4 uS however long the resistor
@@ -428,14 +435,15 @@ unit, and the findings below came from their own checks. The figures come from
      - major
      - The rhigh's own admittance at 2.45 GHz is characterised at six lengths
        and used in Q and in the span, and the Q target is 100 for each array
-       at VCTRL 1.0 V, which the resistors reach at 28 to 115 um.
+       at VCTRL 1.0 V, which the resistors reach at 31 to 131 um.
      - ``doc/study/tune_check.out`` (Q predicted against .ac of the sized
        arrays).
    * - T3
      - At slow_cold the varactor's threshold is about 65 mV above typical
        while VDD is 1.14 V, so the top level cannot rise with it and no
        array's C-V reaches VCTRL 0.7 to 0.9 V. The tool predicts a KVCO
-       deviation near 45% there.
+       deviation near 50% there (51.0% and 48.3% at its own amplitudes,
+       45.9% in the ideal-tank transient).
      - major
      - None in this cell: the top level already sits within about 15 mV of
        VDD at slow_cold. The levels are held to 28% at the least and greatest
@@ -462,8 +470,65 @@ unit, and the findings below came from their own checks. The figures come from
      - critical
      - The bias resistors sit beside their arrays, so the channel nets stay
        local. Magic then finds 8.2 to 11.1 fF on each channel node, of which
-       2.3 to 3.3 fF lies across its own coupling, and the span is 0.857 to
-       0.877 of the prediction over the corners.
+       2.3 to 3.3 fF lies across its own coupling, and the span is 0.867 to
+       0.889 of the prediction over the corners (bank bits clear).
      - predicted_cvar_span in ``signoff run``, and
        ``tests/test_layout_tune.py`` (no channel-net shape in the routing
        channel or outside its own n-well).
+
+Bank and drivers
+----------------
+
+The 2-bit bank was sized from its own characterised unit and drawn into the
+tuning cell, and the findings below came from that work. The figures come from
+``make`` on the default specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - The bank's own loss (Q of 41 to 81 for a set bit) is far below what
+       the Q-40 stand-in for the whole tuning capacitance took, so Rp rose
+       and the B1-high peak at fast_cold reached 1.54 V with tail steps of
+       6% of the tail, which the segment must meet to within about 4%.
+     - major
+     - Mirror units carry 30 uA (3.75 uA per um, 4 reference units), so the
+       tail and its segment step in about 3.5%, and the segment count
+       follows the base tail down as well as up within a sizing.
+     - The report's target lines (1.430 V at fast_cold, B1 high, code 2,
+       VCTRL 1.0 V) and ``tests/test_sizing.py`` (the default meets its
+       targets).
+   * - B2
+     - A bank unit whose step is wider than the arrays' sweep leaves gaps
+       between codes; the default 10 um unit does so at 5.8 GHz.
+     - major
+     - The sizing refuses such a specification, naming sub_band_overlap.
+     - ``tests/test_sizing.py`` (``tests/cases/sizing/ism_5g8_wide_bank.toml``).
+   * - B3
+     - The core's five-row mirror of 4 reference, 58 tail and 10 segment
+       units shorted NBIAS to VSS in signoff's lvs.
+     - critical
+     - A dummy at the centre of the reference units had its gate tied to
+       its source on Metal1 under the row's NBIAS gate bus; dummy gates are
+       now tied below the row.
+     - ``tests/test_layout_mirror_range.py`` (six mirror sizes traced for
+       separate NBIAS, TAIL, segment and VSS nets) and signoff's lvs of
+       leantank_core.
+   * - B4
+     - The tuning cell's tank buses were 3 um Metal5 lines about 315 um
+       long, 4.8 to 7.7 ohm from the ports to the bank, which would have put
+       the bank's Q near 8.
+     - critical
+     - Each tank bus is an 8 um band of Metal5, TopMetal1 and TopMetal2
+       with the ports at its middle; the worst path from a port to a group's
+       riser is 0.18 ohm by a finite-difference solve over the drawn metal.
+       The tuning cell's tank wiring rose to about 130 fF a node, which the
+       sizing counts as an estimate.
+     - ``tests/test_layout_tune.py`` (a TopMetal2 path at least 8 um wide
+       from each label over the whole bus).

@@ -200,7 +200,7 @@ def command_report(arguments):
     folder = build_folder(spec, arguments.build)
     record = load_record(spec, arguments.spec, arguments.build)
     for table in (report.target_lines, report.corner_table, report.settings_table,
-                  report.budget_table, report.tune_table,
+                  report.budget_table, report.tune_table, report.bank_table,
                   report.spiral_table, report.coverage_table, report.estimates_table):
         print(table(record))
     print(report.typical_table(record, folder / "leantank_core.spice", folder / "report"))

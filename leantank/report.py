@@ -281,7 +281,8 @@ def estimates_table(record):
     if not isinstance(basis, dict):
         raise ReportError("sizing record has no basis of its estimates")
     rows = [("estimate", "value", "basis")]
-    for key in ("q_tune", "route_ohm", "wiring_ff", "varactor_share"):
+    for key in ("route_ohm", "wiring_ff", "varactor_share", "bank_plate_ff", "bank_wiring_ff",
+                "tune_wiring_ff"):
         value = _number(estimates.get(key), key)
         if not isinstance(basis.get(key), str):
             raise ReportError(f"sizing record has no basis for {key}")
@@ -404,3 +405,58 @@ def typical_table(record, netlist_path, folder, corner=None):
     if not isinstance(predicted, dict):
         raise ReportError(f"sizing record has no predictions at {corner.name}")
     return table(predicted, simulate(netlist_path, folder, corner))
+
+
+def bank_table(record):
+    """The bank, its figures at every corner, and each code's sub-band."""
+    tune = _table_of(record, "tune")
+    bank = _table_of(tune, "bank")
+    bits = bank.get("bits")
+    fixed = bank.get("fixed")
+    if not isinstance(bits, list) or len(bits) != 2 or not isinstance(fixed, dict):
+        raise ReportError("sizing record has no bank bits or fixed units")
+    rows = [("bank", "units a side", "switch um", "bias rhigh um")]
+    for bit in bits:
+        rows.append((str(bit.get("name")), str(bit.get("units")),
+                     f"{_number((bit.get('switch') or {}).get('w_um'), 'switch'):g}",
+                     f"{_number((bit.get('bias') or {}).get('l_um'), 'bias'):g}"))
+    side = _number(fixed.get("w_um"), "fixed w_um")
+    rows.append(("fixed", f"{fixed.get('count')} x {side:g} um", "-", "-"))
+    text = _aligned(rows)
+
+    found = _table_of(tune, "corners")
+    rows = [("corner", "C code 0..3 fF a node", "Q code 1..3", "VGS set V",
+             "off node max V", "off node min V")]
+    for name, row in found.items():
+        capacitance = row.get("bank_c_ff") or {}
+        quality = row.get("bank_q") or {}
+        rows.append((name,
+                     " ".join(f"{_number(capacitance.get(str(code), capacitance.get(code)), 'bank C'):.0f}"
+                              for code in range(4)),
+                     " ".join(f"{_number(quality.get(str(code), quality.get(code)), 'bank Q'):.0f}"
+                              for code in range(1, 4)),
+                     _cell(row, "bank_vgs_v", 3, name), _cell(row, "bank_node_max_v", 3, name),
+                     _cell(row, "bank_node_min_v", 3, name)))
+    text += "\n" + _aligned(rows)
+
+    bands = _table_of(tune, "bands")
+    rows = [("L", "corner", "code 3 GHz", "code 2 GHz", "code 1 GHz", "code 0 GHz",
+             "overlaps MHz", "cover GHz", "low margin MHz", "high margin MHz")]
+    for source in ("model", "greenhouse"):
+        for name, row in _table_of(bands, source).items():
+            sub = row.get("sub_bands_ghz") or {}
+            cells = [source, name]
+            for code in (3, 2, 1, 0):
+                ends = sub.get(str(code))
+                if not isinstance(ends, list) or len(ends) != 2:
+                    raise ReportError(f"sizing record has no sub-band of code {code} at {name}")
+                low, high = sorted(_number(value, "sub-band") for value in ends)
+                cells.append(f"{low:.3f}-{high:.3f}")
+            cells.append(" ".join(f"{_number(item.get('overlap_mhz'), 'overlap'):.0f}"
+                                  for item in row.get("overlaps") or []))
+            cells.append(f"{_number(row.get('cover_low_ghz'), 'cover'):.3f}-"
+                         f"{_number(row.get('cover_high_ghz'), 'cover'):.3f}")
+            cells += [_cell(row, "low_margin_mhz", 0, name), _cell(row, "high_margin_mhz", 0, name)]
+            rows.append(tuple(cells))
+    return text + "\n" + _aligned(rows)
+

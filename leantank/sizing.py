@@ -7,7 +7,8 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import greenhouse, inductor, kit, ngspice, tank, tuning, units, varactor
+from . import bank as bank_unit
+from . import banksize, greenhouse, inductor, kit, ngspice, tank, tuning, units, varactor
 from .spec import SpecError
 
 # ------------------------------------------------------------------------------
@@ -45,8 +46,8 @@ ESTIMATES = {
                       "the Metal5 straps into the pair",
     "wiring_ff":      "20 fF a node, an allowance for the pair's Metal3 buses, Metal5 port "
                       "straps and drain strips, not yet computed from the drawn geometry",
-    "varactor_share": "VCTRL sweeps 0.40 of the tuning span and each bank step 0.20, so "
-                      "the sub-bands overlap by half a step",
+    "varactor_share": "VCTRL sweeps 0.40 of the budget's tuning span, which sizes the "
+                      "arrays' unit counts; the bank's step is then set by its unit",
 }
 
 # ------------------------------------------------------------------------------
@@ -55,8 +56,8 @@ ESTIMATES = {
 MIRROR_W_UM      = 8.00       # four 2 um fingers
 MIRROR_L_UM      = 1.00
 MIRROR_NG        = 4
-REF_UNITS        = 2
-UNIT_CURRENT_A   = 60e-6      # per mirror unit at typical
+REF_UNITS        = 4
+UNIT_CURRENT_A   = 30e-6      # per mirror unit at typical
 RPPD_W_UM        = 2.00
 SWITCH_FINGER_UM = 2.00
 SWITCH_L_UM      = 0.13
@@ -66,9 +67,12 @@ PULLDOWN_L_UM    = 0.13
 FINGERS_MAX      = 160        # per pair device
 GRID_UM          = 0.01
 
-# The mirror unit runs at 7.5 uA per um, so that the tail and its segment
-# step in about 5% of the tail. A denser unit also raises its VGS at slow_hot
-# and loses tail there. The switch density keeps its drop near 20 mV.
+# The mirror unit runs at 3.75 uA per um, so that the tail and its segment
+# step in about 3.5% of the tail. With the bank's own loss in Rp the segment
+# must land within about 4% to hold both the slow_hot swing and the fast_cold
+# peaks, which 7.5 uA per um (steps near 6%) could not. A denser unit also
+# raises its VGS at slow_hot and loses tail there. The switch density keeps
+# its drop near 20 mV.
 
 # ------------------------------------------------------------------------------
 # Tuning settings: bank code, VCTRL and B1, with the tuning capacitance as a
@@ -247,10 +251,33 @@ def tank_loss(spiral, corner, freq_hz, tune_f, faces=1, rp_tune_ohm=None):
     return parts
 
 
-def tank_settings(spec, corners, budget, tune=None, amplitudes=None):
+def centre_setting(l_diff, centre_hz, fixed_ff, bank, tune, corner, amplitude):
+    """Code and VCTRL that put the tank at centre_hz, VCTRL nearest 0.6 V."""
+    need = node_capacitance_f(l_diff, centre_hz) - fixed_ff * 1e-15
+    found = []
+    for code in banksize.CODES:
+        rest = need - bank.c_f(corner, code)
+        low, high = tuning.VCTRL_ENDS
+        if not tune.cvar_f(corner, high, amplitude) <= rest <= tune.cvar_f(corner, low, amplitude):
+            continue
+        for _ in range(40):
+            middle = (low + high) / 2
+            if tune.cvar_f(corner, middle, amplitude) > rest:
+                low = middle
+            else:
+                high = middle
+        found.append((abs((low + high) / 2 - CENTRE_VCTRL_V), code, round((low + high) / 2, 4)))
+    if not found:
+        return None
+    _, code, vctrl = min(found)
+    return code, vctrl
+
+
+def tank_settings(spec, corners, budget, tune=None, amplitudes=None, bank=None):
     """Frequency and Rp at each tuning setting of every corner. With the arrays
     sized, their large-signal capacitance at the setting's amplitude and their
-    own loss stand for the varactor share, and Q_TUNE holds for the rest."""
+    own loss stand for the varactor share, and Q_TUNE holds for the rest until
+    the bank is sized, whose own capacitance and loss then stand for it."""
     spiral = spiral_of(spec)
     l_diff = budget["l_diff_nh"] * 1e-9
     centre = (spec.band.low_ghz + spec.band.high_ghz) / 2 * 1e9
@@ -267,7 +294,25 @@ def tank_settings(spec, corners, budget, tune=None, amplitudes=None):
             else:
                 tune_c = tuning_ff(budget, corner.name, setting["share"]) * 1e-15
             parts = {}
-            if tune is None:
+            if bank is not None:
+                amplitude = amplitudes[corner.name][name]
+                if name == "centre":
+                    solved = centre_setting(l_diff, centre, row["fixed_ff"], bank, tune,
+                                            corner.name, amplitude)
+                    code, vctrl = solved if solved else (0, tuning.VCTRL_ENDS[1])
+                    setting = {**setting, "code": code, "b1": code >> 1}
+                else:
+                    code, vctrl = setting["code"], setting["vctrl"]
+                cvar = tune.cvar_f(corner.name, vctrl, amplitude)
+                rest = bank.c_f(corner.name, code)
+                tune_c = rest + cvar
+                freq = frequency_of(l_diff, row["fixed_ff"] * 1e-15 + tune_c)
+                rp_var = tune.rp_ohm(corner.name, vctrl, freq)
+                rp_rest = bank.rp_ohm(corner.name, code)
+                rp_tune = 1 / (1 / rp_var + 1 / rp_rest)
+                parts = {"vctrl": vctrl, "amplitude_v": amplitude, "c_var_ff": cvar * 1e15,
+                         "c_rest_ff": rest * 1e15, "rp_var_ohm": rp_var, "rp_rest_ohm": rp_rest}
+            elif tune is None:
                 freq = frequency_of(l_diff, row["fixed_ff"] * 1e-15 + tune_c)
                 rp_tune = None
             else:
@@ -478,13 +523,29 @@ def check(predictions, budget_ma, tune=None):
             raise SizingError(f"{figure}: {peak:.2f} V at {corner} is over {PEAK_MAX_V:.2f} V")
 
     if tune is not None:
-        for figure, bound in (("forward_v", tuning.FORWARD_MAX_V),
-                              ("gate_peak_v", tuning.PEAK_MAX_V)):
+        for figure, bound, what in (("forward_v", tuning.FORWARD_MAX_V, "varactor"),
+                                    ("gate_peak_v", tuning.PEAK_MAX_V, "varactor"),
+                                    ("bank_node_max_v", banksize.PEAK_MAX_V, "bank switch")):
             corner = greatest(tune["corners"], figure)
             value = tune["corners"][corner][figure]
             if value > bound:
-                raise SizingError(f"varactor {figure}: {value:.2f} V at {corner} is over "
+                raise SizingError(f"{what} {figure}: {value:.2f} V at {corner} is over "
                                   f"{bound:.2f} V")
+        corner = weakest(tune["corners"], "bank_node_min_v")
+        value = tune["corners"][corner]["bank_node_min_v"]
+        if value < -banksize.FORWARD_MAX_V:
+            raise SizingError(f"bank switch bank_node_min_v: {value:.2f} V at {corner} forward "
+                              f"biases its junction by more than {banksize.FORWARD_MAX_V:.2f} V")
+        for name, row in tune["bands"]["model"].items():
+            for end in ("low", "high"):
+                if row[f"{end}_margin_mhz"] < 0:
+                    raise SizingError(f"cover_{end}_ghz: the band's {end} end is missed by "
+                                      f"{-row[f'{end}_margin_mhz']:.0f} MHz at {name}")
+            for item in row["overlaps"]:
+                if item["overlap_mhz"] < banksize.OVERLAP_MIN_MHZ:
+                    raise SizingError(f"sub_band_overlap: codes {item['codes']} overlap by "
+                                      f"{item['overlap_mhz']:.0f} MHz at {name}, under "
+                                      f"{banksize.OVERLAP_MIN_MHZ:g} MHz")
 
     if "typical" not in predictions:
         raise SizingError("core_ma: no typical corner to hold against current.budget_ma")
@@ -537,9 +598,14 @@ def _size_tail(spec, corners, folder, tables, settings, least_fingers=2):
     base = {name: target * factor[name] for name in rp_low}
     total = dict(base)
     gain, vsw, efficiency, segment = 1.0, 0.0, 1.0, 0
+    tried = []
 
-    # Finger and segment counts only grow from pass to pass, because left free
-    # they can alternate between two values while the swing sits in its window.
+    # The finger count only grows from pass to pass, because left free it can
+    # alternate between two values while the swing sits in its window. The
+    # segment follows the base tail down as well as up, since a first guess of
+    # the base that is low would otherwise leave it oversized and raise the
+    # peaks at the strong corners; where it comes back to a count already
+    # tried, the greatest count of that cycle is kept.
     fingers = least_fingers
     for attempt in range(ATTEMPTS):
         design = reference_design(target, tables["typical"], typical.vdd, gain, vsw, segment)
@@ -561,7 +627,9 @@ def _size_tail(spec, corners, folder, tables, settings, least_fingers=2):
         tail_units = design["mirror"]["tail_units"]
         if segment:
             efficiency = (sum(total.values()) / sum(base.values()) - 1) * tail_units / segment
-        wanted = max(segment, _segment_units(tail_units, base, need, efficiency))
+        wanted = _segment_units(tail_units, base, need, efficiency)
+        if wanted in tried:
+            wanted = max(tried[tried.index(wanted):] + [segment])
         cases = [(name, base[name], rp_low[name]) for name in rp_low] + \
                 [(name, total[name], rp_lowest[name]) for name in rp_lowest]
         lowest = min(tank.swing_vpp(total[name], rp_lowest[name], by_name[name].vdd)
@@ -576,6 +644,7 @@ def _size_tail(spec, corners, folder, tables, settings, least_fingers=2):
         gain = simulated["itail"] / (simulated["iref"] * ratio)
         vsw = simulated["vsw"]
         target *= SWING_MIN_VPP * (1 + SWING_SPAN / 2) / least
+        tried.append(segment)
         segment = wanted
     raise SizingError(f"swing_vpp: the tail did not settle within {ATTEMPTS} passes "
                       f"(least {least:.3f} Vpp with B1 low, {lowest:.3f} Vpp with B1 high)")
@@ -668,14 +737,28 @@ def _moved(old, new):
                for name in new for key in new[name])
 
 
-def _size_tune(spec, corners, vunits, budget, predictions, folder, round_index, previous=None):
+# each code's VCTRL end takes the amplitude of the setting with its tail state
+BAND_ENDS = {(0, 0.2): "b0_low", (0, 1.0): "highest", (1, 0.2): "lowest", (1, 1.0): "b1_top"}
+
+
+def _size_tune(spec, corners, vunits, btables, budget, predictions, folder, round_index,
+               previous=None):
     """Arrays, levels, generator and bias resistors for the amplitudes of predictions."""
     from . import generator
 
     by_name = {corner.name: corner for corner in corners}
-    plan = {name: [(row["fixed_ff"] + tuning_ff(budget, name, code * STEP)) * 1e-15
-                   for code in range(BANK_STEPS + 1)]
-            for name, row in budget["corners"].items()}
+    # each code's node total at VCTRL 1.0: the budget's plan until a bank is
+    # sized, then that bank's own capacitance
+    if previous is None:
+        plan = {name: [(row["fixed_ff"] + tuning_ff(budget, name, code * STEP)) * 1e-15
+                       for code in range(BANK_STEPS + 1)]
+                for name, row in budget["corners"].items()}
+    else:
+        plan = {name: [row["fixed_ff"] * 1e-15 + previous["bank"].c_f(name, code)
+                       + previous["tune"].cvar_f(name, tuning.VCTRL_ENDS[1],
+                                                 previous["count_amplitude_v"])
+                       for code in banksize.CODES]
+                for name, row in budget["corners"].items()}
     span = VARACTOR_SHARE * (budget["tune_greatest_ff"] - budget["tune_least_ff"]) * 1e-15
     count_amplitude = predictions["typical"]["settings"]["centre"]["swing_vpp"] / 4
     calls = []
@@ -693,8 +776,25 @@ def _size_tune(spec, corners, vunits, budget, predictions, folder, round_index, 
             previous and previous["chosen"]["arrays"], previous and previous["shifts"])
     except ValueError as error:
         raise SizingError(f"kvco_dev_pct: {error}") from error
+
+    # the bank on the arrays' capacitance at each B1 state's own amplitudes
+    amplitudes = setting_amplitudes(predictions)
+
+    def cvar_at(corner, vctrl, b1):
+        return tune.cvar_f(corner, vctrl, amplitudes[corner][BAND_ENDS[(b1, vctrl)]])
+
+    scales = {name: row["mim_scale"] for name, row in budget["corners"].items()}
+    corners_fixed = {name: row["fixed_ff"] for name, row in budget["corners"].items()}
+    try:
+        bank, bands = banksize.size_bank(btables, scales, corners_fixed, cvar_at,
+                                         budget["l_diff_nh"] * 1e-9, spec.band.low_ghz,
+                                         spec.band.high_ghz,
+                                         {"w_um": spec.bank.width_um,
+                                          "l_um": spec.bank.length_um})
+    except banksize.BankError as error:
+        raise SizingError(str(error)) from error
     return {"tune": tune, "generator": bias, "chosen": chosen, "ends": ends, "shifts": shifts,
-            "count_amplitude_v": count_amplitude}
+            "count_amplitude_v": count_amplitude, "bank": bank, "cvar_at": cvar_at}
 
 
 def _size_core(spec, corners, folder, cache):
@@ -710,6 +810,10 @@ def _size_core(spec, corners, folder, cache):
         varactor.VaractorSizes(spec.varactor.width_um, spec.varactor.length_um),
         corners, folder / "runs" / "varactor", cache=varactor_cache)
     vunits = {name: tuning.Unit(table) for name, table in vtables.items()}
+    btables = bank_unit.characterise_all(
+        bank_unit.BankSizes(spec.bank.width_um, spec.bank.length_um), corners,
+        folder / "runs" / "bank", cache=bank_unit.CACHE if cache == folder / "units"
+        else cache.parent / "bank")
 
     # The pair's capacitance is part of the budget, and the budget sets the
     # frequencies and so the Rp that size the pair. Finger counts are even, so
@@ -722,7 +826,8 @@ def _size_core(spec, corners, folder, cache):
         budget = tank_budget(spec, corners, cnm)
         if sized is not None:
             budget["count_amplitude_v"] = sized["count_amplitude_v"]
-        settings = tank_settings(spec, corners, budget, sized and sized["tune"], amplitudes)
+        settings = tank_settings(spec, corners, budget, sized and sized["tune"], amplitudes,
+                                 sized and sized["bank"])
         core, branches, vtail = _size_tail(spec, corners, folder / "runs" / f"pass{budget_pass}",
                                            tables, settings, least)
         generator_ma = None if sized is None else \
@@ -735,7 +840,7 @@ def _size_core(spec, corners, folder, cache):
             break
         if resize:
             budget = tank_budget(spec, corners, settled)
-            sized = _size_tune(spec, corners, vunits, budget, predictions,
+            sized = _size_tune(spec, corners, vunits, btables, budget, predictions,
                                folder / "runs", budget_pass, sized)
         amplitudes = setting_amplitudes(predictions)
         fingers = core["pair"]["fingers"]
@@ -747,11 +852,18 @@ def _size_core(spec, corners, folder, cache):
         raise SizingError(f"cnm_ff: the pair's capacitance and the amplitudes did not settle "
                           f"within {BUDGET_PASSES} budget passes (fingers {history})")
 
-    tune_record = tune_figures(spec, sized, predictions, budget)
-    check(predictions, spec.current.budget_ma, tune_record)
     spiral = spiral_inductance(spec)
-    budget["coverage"] = {"model": coverage(spec, budget, spiral["l_sheet_nh"]),
-                          "greenhouse": coverage(spec, budget, spiral["l_greenhouse_nh"])}
+    bands = {source: band_table(spec, budget, sized, l_nh)
+             for source, l_nh in (("model", spiral["l_sheet_nh"]),
+                                  ("greenhouse", spiral["l_greenhouse_nh"]))}
+    tune_record = tune_figures(spec, sized, predictions, budget, bands)
+    check(predictions, spec.current.budget_ma, tune_record)
+    budget["coverage"] = {source: {name: {
+        "lowest_ghz":      min(low for low, _ in row["sub_bands_ghz"].values()),
+        "highest_ghz":     max(high for _, high in row["sub_bands_ghz"].values()),
+        "low_margin_mhz":  row["low_margin_mhz"],
+        "high_margin_mhz": row["high_margin_mhz"]} for name, row in found.items()}
+        for source, found in bands.items()}
     return {
         "name":        spec.name,
         "core":        core,
@@ -759,8 +871,14 @@ def _size_core(spec, corners, folder, cache):
         "spiral":      spiral,
         "predictions": predictions,
         "budget":      budget,
-        "estimates":   {"q_tune": Q_TUNE, "route_ohm": ROUTE_OHM, "wiring_ff": WIRING_FF,
-                        "varactor_share": VARACTOR_SHARE, "basis": ESTIMATES},
+        "estimates":   {"route_ohm": ROUTE_OHM, "wiring_ff": WIRING_FF,
+                        "varactor_share": VARACTOR_SHARE, "bank_plate_ff": banksize.PLATE_FF,
+                        "bank_wiring_ff": banksize.WIRING_FF, "tune_wiring_ff": banksize.CELL_FF,
+                        "basis": {**{key: ESTIMATES[key] for key in
+                                     ("route_ohm", "wiring_ff", "varactor_share")},
+                                  "bank_plate_ff": banksize.ESTIMATES["plate_ff"],
+                                  "bank_wiring_ff": banksize.ESTIMATES["wiring_ff"],
+                                  "tune_wiring_ff": banksize.ESTIMATES["cell_ff"]}},
         "basis": {
             "swing_min_vpp":  SWING_MIN_VPP,
             "startup_min":    STARTUP_MIN,
@@ -772,13 +890,23 @@ def _size_core(spec, corners, folder, cache):
             "kvco_target_pct": tuning.KVCO_TARGET_PCT,
             "forward_max_v":  tuning.FORWARD_MAX_V,
             "q_var_min":      tuning.Q_VAR_MIN,
+            "q_bank_min":     banksize.Q_BANK_MIN,
+            "overlap_min_mhz": banksize.OVERLAP_MIN_MHZ,
         },
     }
 
 
-def tune_figures(spec, sized, predictions, budget):
+def band_table(spec, budget, sized, l_nh):
+    """Sub-bands, overlaps and margins at every corner with inductance l_nh."""
+    return banksize.band_figures(
+        sized["bank"], {name: row["fixed_ff"] for name, row in budget["corners"].items()},
+        sized["cvar_at"], l_nh * 1e-9, spec.band.low_ghz, spec.band.high_ghz)
+
+
+def tune_figures(spec, sized, predictions, budget, bands):
     """The tuning cell's sizes for the layout and its predicted figures."""
     tune, bias, chosen = sized["tune"], sized["generator"], sized["chosen"]
+    bank = sized["bank"]
     arrays = []
     for index, (array, count, length) in enumerate(zip(tune.arrays, tune.counts, tune.lengths)):
         side = float(array["coupling"])
@@ -809,6 +937,11 @@ def tune_figures(spec, sized, predictions, budget):
                                        tune.arrays, tune.counts, tune.levels[name],
                                        tune.lengths)),
             "q_greatest":      tune.q(name, tuning.VCTRL_ENDS[0]),
+            "bank_node_max_v": bank.peaks(name, sized["ends"][name]["peak"])[0],
+            "bank_node_min_v": bank.peaks(name, sized["ends"][name]["peak"])[1],
+            "bank_q":          {str(code): bank.q(name, code) for code in banksize.CODES[1:]},
+            "bank_c_ff":       {str(code): bank.c_f(name, code) * 1e15 for code in banksize.CODES},
+            "bank_vgs_v":      bank.cells[name]["vgs_v"],
         }
     overall = [case for case in chosen["kvco"] if case["corner"] == "typical"
                and "over corners" in case["end"]]
@@ -823,6 +956,18 @@ def tune_figures(spec, sized, predictions, budget):
         "varactor_span_ff": VARACTOR_SHARE * (budget["tune_greatest_ff"] - budget["tune_least_ff"]),
         "count_amplitude_v": sized["count_amplitude_v"],
         "generator_basis": bias.get("basis", {}),
+        "bank":      bank.record({"w_um": spec.bank.width_um, "l_um": spec.bank.length_um}),
+        "bands":     {source: {name: {"sub_bands_ghz": {str(code): list(ends) for code, ends
+                                                        in row["sub_bands_ghz"].items()},
+                                      "overlaps": [{"codes": list(item["codes"]),
+                                                    "overlap_mhz": item["overlap_mhz"]}
+                                                   for item in row["overlaps"]],
+                                      **{key: row[key] for key in ("cover_low_ghz",
+                                                                   "cover_high_ghz",
+                                                                   "low_margin_mhz",
+                                                                   "high_margin_mhz")}}
+                                for name, row in found.items()}
+                      for source, found in bands.items()},
     }
 
 

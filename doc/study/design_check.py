@@ -516,7 +516,8 @@ def deck(build, run):
 
 
 def setting_setup(build, corner, name, load_ff, stop_ns, kick_fc, step_ps):
-    """A run at one tuning setting of the sizing record, with its estimates."""
+    """A run at one tuning setting of the sizing record, with its estimates.
+    The tuning capacitance's stand-in takes the setting's own tuning loss."""
     prediction_row = prediction(build.record, corner.name)
     settings = prediction_row.get("settings")
     if not isinstance(settings, dict) or name not in settings:
@@ -524,11 +525,11 @@ def setting_setup(build, corner, name, load_ff, stop_ns, kick_fc, step_ps):
     row = {**prediction_row, **settings[name]}
     estimates = build.record.get("estimates", {})
     try:
-        q_tune = float(estimates["q_tune"])
         route = float(estimates["route_ohm"])
         wiring = float(estimates["wiring_ff"]) * 1e-15
         c_tune = float(row["c_tune_ff"]) * 1e-15
         freq = float(row["freq_ghz"]) * 1e9
+        q_tune = 2 * math.pi * freq * c_tune * float(row["rp_tune_ohm"]) / 2
         b1 = int(row["b1"])
     except (KeyError, TypeError, ValueError) as error:
         raise CheckError(f"sizing record at {corner.name} {name}: {error}; "

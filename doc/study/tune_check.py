@@ -126,13 +126,11 @@ def check(record, corner, code, target_v, folder, units_by_corner):
     model = tuning.Tune({corner.name: units_by_corner[corner.name]}, arrays, counts, lengths,
                         levels)
 
-    # fixed part: the plan's node total at VCTRL 1.0 for this code
+    # fixed part: the core, wiring and load, and the bank at this code
     row = budget["corners"][corner.name]
-    span = budget["tune_greatest_ff"] - budget["tune_least_ff"]
-    step = (1 - record["estimates"]["varactor_share"]) / 3
-    total = (row["fixed_ff"] + row["mim_scale"] * (budget["tune_least_ff"] + code * step * span)) \
-        * 1e-15
-    fixed = total - model.cvar_f(corner.name, 1.0, target_v)
+    bank = tune["corners"][corner.name]["bank_c_ff"]
+    fixed = (row["fixed_ff"] + bank.get(str(code), bank.get(code))) * 1e-15
+    total = fixed + model.cvar_f(corner.name, 1.0, target_v)
     rp = 1 / (1 / RP_OHM + 1 / model.rp_ohm(corner.name, 0.6, 2.45e9))
     limit = 2 * target_v * math.pi / 4 / rp
 

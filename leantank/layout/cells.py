@@ -468,15 +468,18 @@ def build_mirror(layout, plan):
         buses = _draw_buses(canvas, y, bus_of, straps, width)
         tseg += buses.get("TSEG", [])
 
+        # Dummy gates are tied to their source strip below the row, so that the
+        # NBIAS gate bus can run over a dummy between two units without a short.
         gate = None
         for placed, label in zip(units, labels):
             nets = devices[label]
-            span_x, metal = placed.gate_bar(0, ng - 1, "top")
             if label == "D":
+                span_x, metal = placed.gate_bar(0, ng - 1, "bottom")
                 x = placed.strip_x(0)
-                canvas.rect("M1", x - STRIP_W / 2, placed.top, x + STRIP_W / 2, metal[1])
+                canvas.rect("M1", x - STRIP_W / 2, metal[0], x + STRIP_W / 2, placed.bottom)
                 canvas.rect("M1", x - STRIP_W / 2, metal[0], span_x[1], metal[1])
             else:
+                span_x, metal = placed.gate_bar(0, ng - 1, "top")
                 gate = (min(gate[0], span_x[0]) if gate else span_x[0], span_x[1], metal)
             for index in range(ng + 1):
                 net = nets["s"] if index % 2 == 0 else nets["d"]
@@ -484,8 +487,9 @@ def build_mirror(layout, plan):
 
         if gate is None:
             raise RuntimeError(f"mirror: row {r} holds dummies only")
-        canvas.rect("M1", gate[0], gate[2][0], gate[1], gate[2][1])
+        # gate bus, always reaching the NBIAS strap
         x0, x1 = straps["NBIAS"]
+        canvas.rect("M1", min(gate[0], x0), gate[2][0], max(gate[1], x1), gate[2][1])
         pad = (gate[2][0] - VIA_PAD, gate[2][1] + VIA_PAD)
         canvas.stack(x0, pad[0], x1, pad[1], 2, 3)
         canvas.vias(1, x0, gate[2][0], x1, gate[2][1])

@@ -10,9 +10,11 @@ from pathlib import Path
 from leantank.layout.plan import PlanError
 
 CELL  = "leantank_tune"
-PORTS = ["VDD", "VSS", "VCTRL", "OSCP", "OSCM"]
+PORTS = ["VDD", "VSS", "VCTRL", "B0", "B1", "OSCP", "OSCM"]
 PMOS  = "sg13_lv_pmos"
+NMOS  = "sg13_lv_nmos"
 SIDES = {"P": "OSCP", "M": "OSCM"}
+BITS  = 2
 
 GRID_UM     = 0.005
 FINGER_GRID = 0.01
@@ -34,6 +36,20 @@ RES_W    = (0.5,    5.0)
 RES_L    = (2.0,    150.0)
 DECAP    = (4.0,    70.0)
 DECAPS   = (1,      4)
+
+#   bank             low     high
+BANK_UNIT     = (4.0,    30.0)
+BANK_UNITS    = (1,      16)      # units of a bit on each side
+FIXED         = (0,      4)       # fixed units, each a square of up to 70 um
+FIXED_SIDE    = (4.0,    70.0)
+SWITCH_W      = (1.0,    200.0)
+SWITCH_L      = (0.13,   1.0)
+SWITCH_NG     = (1,      400)
+SWITCH_FINGER = (0.5,    10.0)
+DRIVER_W      = (0.5,    10.0)
+DRIVER_L      = (0.13,   1.0)
+DRIVER_NG     = (1,      4)
+DRIVER_FINGER = (0.5,    10.0)
 
 # The kit's deck flags more MIM than this in one layout (MIM.gR), so the
 # whole tuning cell is held to it.
@@ -92,17 +108,18 @@ def _net(table, key, where):
     return value
 
 
-def _mos(parent, key, where):
+def _mos(parent, key, where, width=MOS_W, length=MOS_L, fingers=MOS_NG,
+         finger_span=(MIN_FINGER, MAX_FINGER)):
     where = f"{where}.{key}"
     table = _table(parent, key, where)
-    w  = _number(table, "w_um", where, MOS_W)
-    l  = _number(table, "l_um", where, MOS_L)
-    ng = _number(table, "ng", where, MOS_NG, count=True)
+    w  = _number(table, "w_um", where, width)
+    l  = _number(table, "l_um", where, length)
+    ng = _number(table, "ng", where, fingers, count=True)
     finger = w / ng
-    if finger < MIN_FINGER - 1e-9:
-        raise PlanError(f"sizing: {where} gives {finger:g} um fingers, under {MIN_FINGER} um")
-    if finger > MAX_FINGER + 1e-9:
-        raise PlanError(f"sizing: {where} gives {finger:g} um fingers, over {MAX_FINGER:g} um")
+    if finger < finger_span[0] - 1e-9:
+        raise PlanError(f"sizing: {where} gives {finger:g} um fingers, under {finger_span[0]:g} um")
+    if finger > finger_span[1] + 1e-9:
+        raise PlanError(f"sizing: {where} gives {finger:g} um fingers, over {finger_span[1]:g} um")
     if abs(finger / FINGER_GRID - round(finger / FINGER_GRID)) > 1e-6:
         raise PlanError(f"sizing: {where} gives {finger:g} um fingers, not a multiple of 10 nm")
     return {"w_um": w, "l_um": l, "ng": ng}
@@ -182,8 +199,9 @@ def tune_plan(record):
         "decap":  _decap(table, "decap", where),
     }
 
-    _check_nets(arrays, levels, vbs)
-    _check_mim(arrays, levels, vbs)
+    bank = _bank(tune, vbs["net"])
+    _check_nets(arrays, levels, vbs, bank)
+    _check_mim(arrays, levels, vbs, bank)
     return {
         "generated_by": "leantank/layout/tune.py from the sizing record",
         "cell":         CELL,
@@ -193,10 +211,50 @@ def tune_plan(record):
         "arrays":       arrays,
         "levels":       levels,
         "vbs":          vbs,
+        "bank":         bank,
     }
 
 
-def _check_nets(arrays, levels, vbs):
+def _bank(tune, supply):
+    """Bits, switches, drivers and fixed units of the capacitor bank."""
+    bank = _table(tune, "bank", "tune.bank")
+    unit = _sized(bank, "unit", "tune.bank", BANK_UNIT, BANK_UNIT)
+
+    listed = _list(bank, "bits", "tune.bank.bits")
+    if len(listed) != BITS:
+        raise PlanError(f"sizing: tune.bank.bits holds {len(listed)} bits, must be {BITS}")
+    bits = []
+    for k, table in enumerate(listed):
+        where = f"tune.bank.bits[{k}]"
+        if not isinstance(table, dict):
+            raise PlanError(f"sizing: {where} is {table!r}, not a table")
+        if table.get("name") != f"B{k}":
+            raise PlanError(f"sizing: {where}.name is {table.get('name')!r}, must be 'B{k}'")
+        driver = _table(table, "driver", f"{where}.driver")
+        bits.append({
+            "name":   f"B{k}",
+            "index":  k,
+            "units":  _number(table, "units", where, BANK_UNITS, count=True),
+            "switch": {"model": NMOS, **_mos(table, "switch", where, SWITCH_W, SWITCH_L,
+                                             SWITCH_NG, SWITCH_FINGER)},
+            "bias":   _sized(table, "bias", where, RES_W, RES_L),
+            "driver": {side: {"model": model, **_mos(driver, side, f"{where}.driver", DRIVER_W,
+                                                     DRIVER_L, DRIVER_NG, DRIVER_FINGER)}
+                       for side, model in (("nmos", NMOS), ("pmos", PMOS))},
+            "drive":  f"D{k}",
+            "sides":  {side: {"node": f"S{k}{side}", "tank": tank} for side, tank in SIDES.items()},
+        })
+
+    fixed = _table(bank, "fixed", "tune.bank.fixed")
+    return {"unit":   unit,
+            "bits":   bits,
+            "fixed":  {"w_um":  _number(fixed, "w_um", "tune.bank.fixed", FIXED_SIDE),
+                       "l_um":  _number(fixed, "l_um", "tune.bank.fixed", FIXED_SIDE),
+                       "count": _number(fixed, "count", "tune.bank.fixed", FIXED, count=True)},
+            "supply": supply}
+
+
+def _check_nets(arrays, levels, vbs, bank):
     """Every array on a level of its own, and no net named twice."""
     used = {level["net"]: [] for level in levels}
     for array in arrays:
@@ -215,6 +273,10 @@ def _check_nets(arrays, levels, vbs):
     for array in arrays:
         for side in array["sides"].values():
             seen[side["channel"]] = "a channel node"
+    for bit in bank["bits"]:
+        seen[bit["drive"]] = "a bank driver output"
+        for side in bit["sides"].values():
+            seen[side["node"]] = "a bank switch node"
     named = [(f"tune.generator.levels[{k}].{key}", level[key])
              for k, level in enumerate(levels) for key in ("net", "tap")]
     named.append(("tune.generator.vbs.net", vbs["net"]))
@@ -224,9 +286,13 @@ def _check_nets(arrays, levels, vbs):
         seen[net] = where
 
 
-def _check_mim(arrays, levels, vbs):
+def _check_mim(arrays, levels, vbs, bank):
     total = sum(2 * array["units"] * array["coupling"]["w_um"] * array["coupling"]["l_um"]
                 for array in arrays)
+    units = sum(2 * bit["units"] for bit in bank["bits"])
+    total += units * bank["unit"]["w_um"] * bank["unit"]["l_um"]
+    fixed = bank["fixed"]
+    total += fixed["count"] * fixed["w_um"] * fixed["l_um"]
     total += sum(source["decap"]["count"] * source["decap"]["w_um"] * source["decap"]["l_um"]
                  for source in levels + [vbs])
     if total > MIM_TOTAL_UM2 + 1e-6:
@@ -241,8 +307,16 @@ def _um(value):
     return f"{round(value, 4):g}u"
 
 
+def _mos_line(name, d, g, s, b, model, w_um, l_um, ng):
+    return f"X{name} {d} {g} {s} {b} {model} w={_um(w_um)} l={_um(l_um)} ng={ng} m=1"
+
+
 def _pmos(name, d, g, s, b, w_um, l_um, ng):
-    return f"X{name} {d} {g} {s} {b} {PMOS} w={_um(w_um)} l={_um(l_um)} ng={ng} m=1"
+    return _mos_line(name, d, g, s, b, PMOS, w_um, l_um, ng)
+
+
+def _device(name, d, g, s, b, size):
+    return _mos_line(name, d, g, s, b, size["model"], size["w_um"], size["l_um"], size["ng"])
 
 
 def _resistor(name, model, a, b, size):
@@ -269,6 +343,22 @@ def tune_netlist(plan):
             body.append(_resistor(f"R{k}{side}", "rhigh", array["level"], nets["channel"],
                                   array["bias"]))
 
+    bank = plan["bank"]
+    for bit in bank["bits"]:
+        k, name, drive = bit["index"], bit["name"], bit["drive"]
+        nodes = {side: nets["node"] for side, nets in bit["sides"].items()}
+        body.append(f"* bank bit {name}")
+        for side, nets in bit["sides"].items():
+            body.append(_mim(f"K{k}{side}", nets["node"], nets["tank"], bank["unit"], bit["units"]))
+        body.append(_device(f"S{k}", nodes["P"], name, nodes["M"], "VSS", bit["switch"]))
+        for side in bit["sides"]:
+            body.append(_resistor(f"Q{k}{side}", "rhigh", drive, nodes[side], bit["bias"]))
+        body.append(_device(f"N{k}", drive, name, "VSS", "VSS", bit["driver"]["nmos"]))
+        body.append(_device(f"P{k}", drive, name, bank["supply"], "VDD", bit["driver"]["pmos"]))
+    if bank["fixed"]["count"]:
+        body.append("* fixed")
+        body.append(_mim("F", "OSCP", "OSCM", bank["fixed"], bank["fixed"]["count"]))
+
     for level in plan["levels"]:
         k, net, tap = level["index"], level["net"], level["tap"]
         diode = level["diode"]
@@ -286,7 +376,7 @@ def tune_netlist(plan):
     body.append(_mim("CDS", vbs["net"], "VSS", vbs["decap"], vbs["decap"]["count"]))
 
     return "\n".join([
-        f"* {plan['cell']}    varactor tuning cell of {plan.get('name', 'leantank')}",
+        f"* {plan['cell']}    varactor and bank tuning cell of {plan.get('name', 'leantank')}",
         "* Generated by leantank/layout/tune.py from the layout plan; rebuild with make.",
         f".subckt {plan['cell']} {' '.join(plan['ports'])}",
         *body,

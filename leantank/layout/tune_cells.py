@@ -5,11 +5,15 @@ import math
 
 import klayout.db as db
 
-from leantank.layout.cells import LAYER, STRIP_W, Device, Placed, mos, snap, um
+from leantank.layout.cells import GRID, LAYER, STRIP_W, Device, Placed, mos, snap, um
 
 #   layer      GDS
 TM1       = (126, 0)
 TV1       = (125, 0)
+TM2       = (134, 0)
+TV2       = (133, 0)
+TM2_PIN   = (134, 2)
+TM2_TEXT  = (134, 25)
 
 # ------------------------------------------------------------------------------
 # Rules, in um
@@ -18,6 +22,10 @@ TV1_SIZE       = 0.42     # TV1.a
 TV1_SPACE      = 0.42     # TV1.b
 TV1_ENC        = 0.42     # TV1.d, also holds TV1.c
 TM1_SPACE      = 1.64     # TM1.b
+TV2_SIZE       = 0.90     # TV2.a
+TV2_SPACE      = 1.06     # TV2.b
+TV2_ENC        = 0.50     # TV2.c, TV2.d
+TM2_SPACE      = 5.00     # TM2.bR, for lines over 5 um wide and 50 um long
 MIM_SPACE      = 0.60     # MIM.b
 PLATE          = 0.60     # MIM.c, the cmim PCell's Metal5 beyond its MIM
 
@@ -34,7 +42,11 @@ LAND_M5        = 0.80     # Metal5 under it, one TV1 with TV1.c
 STRAP_W        = 2.00     # TopMetal1 strap from a plate to its landing
 STRAP_INTO     = 1.00     # strap overlap with the unit's top plate
 RISE_MAX       = 20.0     # Metal5 riser of a plate to its tank bus, under Slt.c
-BRIDGE_W       = 3.00     # TopMetal1 from an OSCP riser over the OSCM bus
+TANK_W         = 8.00     # each tank bus, the same on Metal5, TopMetal1 and TopMetal2
+# Magic's extraction counts fringe capacitance within 8 um of a shape (its
+# side halo), so the tank buses start that far above the tallest plate of a
+# channel or switch node and add no wiring to those nodes.
+TANK_CLEAR     = 8.00
 
 # wells
 TAP_H          = 1.00
@@ -169,6 +181,73 @@ class CapGroup:
         stack(canvas, x - PAD / 2, pad_y0, x + PAD / 2, pad_y1, low, 6)
 
 
+def rise(canvas, group, side, osc):
+    """Metal5 riser from the group's plate to the tank bus of side.
+
+    osc holds the OSCM and OSCP bands, OSCM the nearer, and collects every riser."""
+    top_row = group.rows - 1
+    x_low, x_high = group.row_span(top_row)
+    y_top = snap(group.origin(top_row, 0)[1] + group.l + PLATE)
+    riser = (snap(x_low - PLATE), snap(min(x_high + PLATE, x_low - PLATE + RISE_MAX)))
+    osc["risers"].append((side, *riser))
+    if side == "M":
+        canvas.rect("M5", riser[0], y_top, riser[1], osc["M"][0])
+        return
+    canvas.rect("M5", riser[0], y_top, riser[1], osc["P"][0])
+    cross(canvas, riser, osc)
+
+
+def on_grid(low, high):
+    """low to high, one grid step shorter where that puts its middle on the grid.
+
+    The canvas centres a cut array in its box and snaps each cut alone, so an
+    array round a middle off the grid comes out with uneven spaces."""
+    if abs((low + high) / 2 - snap((low + high) / 2)) > 1e-9:
+        high = snap(high - GRID)
+    return low, high
+
+
+def cut_array(canvas, spec, x0, y0, x1, y1, size, space, margin):
+    (x0, x1), (y0, y1) = on_grid(x0, x1), on_grid(y0, y1)
+    canvas.cuts(spec, x0, y0, x1, y1, size, space, margin)
+
+
+def cross(canvas, span, osc, low=None):
+    """OSCP through the OSCM band on Metal5 and TopMetal1, its Metal5 from low up.
+
+    The OSCM band keeps only its TopMetal2 over the crossing."""
+    foot, head = osc["M"][0], osc["P"][0]
+    low = foot if low is None else low
+    canvas.rect("M5", span[0], low, span[1], head)
+    canvas.rect(TM1, span[0], foot, span[1], head)
+    cut_array(canvas, TV1, span[0], low, span[1], head, TV1_SIZE, TV1_SPACE, TV1_ENC)
+    osc["crossings"].append(span)
+
+
+def tank_stack(canvas, x0, y0, x1, y1, top=True):
+    """Metal5 and TopMetal1 over one box with TopVia1 and TopVia2, and TopMetal2 too if top.
+
+    Without top the box must lie under TopMetal2 drawn apart."""
+    canvas.rect("M5", x0, y0, x1, y1)
+    canvas.rect(TM1, x0, y0, x1, y1)
+    cut_array(canvas, TV1, x0, y0, x1, y1, TV1_SIZE, TV1_SPACE, TV1_ENC)
+    if top:
+        canvas.rect(TM2, x0, y0, x1, y1)
+    cut_array(canvas, TV2, x0, y0, x1, y1, TV2_SIZE, TV2_SPACE, TV2_ENC)
+
+
+def open_spans(low, high, taken, space, least):
+    """Parts of low to high at least space from every taken span, each at least least long."""
+    spans, x = [], low
+    for start, end in sorted(taken):
+        if start - space > x:
+            spans.append((x, snap(start - space)))
+        x = max(x, snap(end + space))
+    if high > x:
+        spans.append((x, high))
+    return [(a, b) for a, b in spans if b - a >= least - 1e-9]
+
+
 # ------------------------------------------------------------------------------
 # Wells
 # ------------------------------------------------------------------------------
@@ -234,9 +313,8 @@ class VaractorBlock:
     def draw(self, canvas, layout, x0, y0, mim_y, osc):
         """Draw at x0 with the well's bottom at y0.
 
-        osc holds the OSCM and OSCP bus bands above the groups and the band of
-        the OSCP landings below them. Returns the VDD drop, the channel ends
-        under each landing and the gate bus."""
+        osc holds the OSCM and OSCP bus bands above the groups. Returns the
+        VDD drop, the channel ends under each landing and the gate bus."""
         heights = self.heights(self.finger)
         halves = self.halves(x0)
         drops, ends = [], {}
@@ -261,22 +339,8 @@ class VaractorBlock:
             group.draw(canvas, snap(centre - group.span_w / 2), mim_y)
 
             # Both tank buses run above the groups, so no channel strap
-            # crosses tank metal. OSCP bridges the OSCM bus on TopMetal1.
-            top_row = group.rows - 1
-            x_low, x_high = group.row_span(top_row)
-            y_top = snap(group.origin(top_row, 0)[1] + group.l + PLATE)
-            riser = (snap(x_low - PLATE), snap(min(x_high + PLATE, x_low - PLATE + RISE_MAX)))
-            if side == "M":
-                canvas.rect("M5", riser[0], y_top, riser[1], osc["M"][0])
-            else:
-                land = osc["land"]
-                canvas.rect("M5", riser[0], y_top, riser[1], land[1])
-                middle = snap((riser[0] + riser[1]) / 2)
-                bridge = (snap(middle - BRIDGE_W / 2), snap(middle + BRIDGE_W / 2))
-                stack(canvas, bridge[0], land[0], bridge[1], land[1], 5, 6)
-                canvas.rect(TM1, bridge[0], land[1], bridge[1], osc["P"][1])
-                canvas.cuts(TV1, bridge[0], osc["P"][0], bridge[1], osc["P"][1],
-                            TV1_SIZE, TV1_SPACE, TV1_ENC)
+            # crosses tank metal
+            rise(canvas, group, side, osc)
 
             # varactor row
             x_dev = snap(centre - self.device.activ.width() / 2 - self.device.activ.left)

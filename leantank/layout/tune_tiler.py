@@ -13,16 +13,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
 import klayout.db as db
 
+from leantank.layout.bank_tile import Bank
 from leantank.layout.cells import Canvas, snap
+from leantank.layout.tune import SIDES
 from leantank.layout.tune_cells import (
-    DROP_PITCH, PAD, PLATE_SPACE, ROW_GAP, TAP_H, TM1_SPACE, DecapBlock, DiodeBlock, Resistor,
-    VaractorBlock, channel_top, clear_shift, draw_bias_rows, draw_channel, pack_rack,
-    rows_height, tap_stripe, tie)
+    DROP_PITCH, PLATE_SPACE, ROW_GAP, TANK_CLEAR, TANK_W, TAP_H, TM1_SPACE, TM2, TM2_PIN,
+    TM2_SPACE, TM2_TEXT, TV2_ENC, TV2_SIZE, DecapBlock, DiodeBlock, Resistor, VaractorBlock,
+    channel_top, clear_shift, draw_bias_rows, draw_channel, open_spans, pack_rack, rows_height,
+    tank_stack, tap_stripe, tie)
 
 VCTRL_PAD   = 2.0
 VCTRL_STRAP = 2.0
 LABEL       = 2.0
-OSC_W       = 3.0
 DIODE_GAP   = 1.0
 DECAP_GAP   = 3.0
 CHANNEL_GAP = 1.0
@@ -40,22 +42,35 @@ def track_order(plan):
     nets = ["VDD"]
     for level in plan["levels"]:
         nets += [level["tap"], level["net"]]
-    return nets + [plan["vbs"]["net"], "VSS"]
+    nets.append(plan["vbs"]["net"])
+    for bit in plan["bank"]["bits"]:
+        nets += [bit["name"], bit["drive"]]
+    return nets + ["VSS"]
 
 
 def bias_rows(layout, plan):
-    """The rhigh of every channel, top row first.
+    """The rhigh of every channel and bank node, top row first.
 
-    Each resistor runs right from its channel pin. With the last array's rows on
-    top and M above P, a channel's drop passes only empty parts of the rows above
-    its own."""
+    Each resistor runs right from its channel pin. With the bank's rows on top,
+    then the last array's, and M above P, a channel's drop passes only empty
+    parts of the rows above its own."""
     rows = []
+    for bit in reversed(plan["bank"]["bits"]):
+        for side in ("M", "P"):
+            node = bit["sides"][side]["node"]
+            rows.append(((bit["name"], side),
+                         Resistor(layout, "rhigh", bit["bias"], (node, bit["drive"]))))
     for array in reversed(plan["arrays"]):
         for side in ("M", "P"):
             channel = array["sides"][side]["channel"]
             rows.append(((array["index"], side),
                          Resistor(layout, "rhigh", array["bias"], (channel, array["level"]))))
     return rows
+
+
+def tallest(groups):
+    """Height of the highest top plate over the groups' lowest MIM edge."""
+    return max(group.span_h + group.over for group in groups)
 
 
 def check_pitch(xs, what):
@@ -102,41 +117,42 @@ def draw_lower(canvas, layout, plan, taken):
 
 
 # ------------------------------------------------------------------------------
-# Bias rows, arrays and diodes, above the channel
+# Bias rows, arrays, diodes and bank, above the channel
 # ------------------------------------------------------------------------------
 def draw_upper(canvas, layout, plan, y_rows):
-    """Bias rows from y_rows up, then the varactor blocks, tank buses, VCTRL bus and diodes.
+    """Bias rows from y_rows up, then the varactor blocks, VCTRL bus, diodes, bank and tank buses.
 
-    Returns drops, right edge and the x of the drops that come down on Metal2."""
+    Returns drops, right edge, the x of the drops that come down on Metal2 and
+    the x of each bit's driver input."""
     unit = plan["varactor"]
     blocks = [VaractorBlock(layout, array, unit, coupling_rows(array)) for array in plan["arrays"]]
+    bank = Bank(layout, plan["bank"])
     resistors = bias_rows(layout, plan)
     rows_top = snap(y_rows + rows_height([resistor for _, resistor in resistors]))
-    y0 = snap(rows_top + WELL_GAP)
     rows = VaractorBlock.heights(blocks[0].finger)
 
-    # groups right over the channel landings, then the OSCP landings and both buses
+    # A switch too tall for the room under the landings lifts every block.
+    lift = max(0.0, bank.plan["top"] - rows["pad"][0])
+    y0 = snap(rows_top + WELL_GAP + lift)
+    floor = snap(y0 + rows["pad"][0] - bank.plan["top"])
+
+    # groups right over the channel landings, then both tank buses
     mim_y = snap(y0 + rows["plate"])
-    tallest = max(block.groups["P"].span_h + block.groups["P"].over for block in blocks)
-    land = (snap(mim_y + tallest + TM1_SPACE), snap(mim_y + tallest + TM1_SPACE + PAD))
-    osc_m = (snap(land[1] + PLATE_SPACE), snap(land[1] + PLATE_SPACE + OSC_W))
-    osc_p = (snap(osc_m[1] + PLATE_SPACE), snap(osc_m[1] + PLATE_SPACE + OSC_W))
+    nodes = [block.groups["P"] for block in blocks] + bank.groups(fixed=False)
+    foot = max(tallest(nodes) + TANK_CLEAR, tallest(nodes + bank.groups()) + TM1_SPACE)
+    osc_m = (snap(mim_y + foot), snap(mim_y + foot + TANK_W))
+    osc_p = (snap(osc_m[1] + TM2_SPACE), snap(osc_m[1] + TM2_SPACE + TANK_W))
+    osc = {"P": osc_p, "M": osc_m, "risers": [], "crossings": []}
+    pad = (snap(y0 + rows["pad"][0]), snap(y0 + rows["pad"][1]))
 
     left = snap(VCTRL_PAD + VCTRL_STRAP)
     x, drops, ends = left, [], {}
     for block in blocks:
-        found, block_ends, gate_bus = block.draw(canvas, layout, x, y0, mim_y,
-                                                 {"P": osc_p, "M": osc_m, "land": land})
+        found, block_ends, gate_bus = block.draw(canvas, layout, x, y0, mim_y, osc)
         drops += found
         ends.update({(block.array["index"], side): end for side, end in block_ends.items()})
         x = snap(x + block.width)
     right = x
-
-    # tank buses
-    canvas.rect("M5", left, osc_p[0], right, osc_p[1])
-    canvas.rect("M5", left, osc_m[0], right, osc_m[1])
-    canvas.label(5, "OSCP", left, osc_p[0], left + LABEL, osc_p[1])
-    canvas.label(5, "OSCM", left, osc_m[0], left + LABEL, osc_m[1])
 
     # gate bus and its port
     canvas.rect("M3", left, gate_bus[0], right, gate_bus[1])
@@ -151,13 +167,50 @@ def draw_upper(canvas, layout, plan, y_rows):
         drops += block.draw(canvas, layout, x, y0)
         x = snap(x + block.width)
 
+    # bank past the diodes, under the same tank buses
+    found, bank_ends, bank_right, x, inputs = bank.draw(canvas, layout, snap(x + DIODE_GAP), floor,
+                                                        pad, mim_y, osc)
+    drops += found
+    ends.update(bank_ends)
+
+    tank_buses(canvas, osc, left, bank_right)
+
     # Metal4 through the rows
     check_pitch([drop["x"] for drop in drops] + [end["x"] for end in ends.values()],
                 "Metal4 lines through the bias rows")
 
     levels, rows_right = draw_bias_rows(canvas, [(resistor, ends[key]) for key, resistor in resistors],
                                         rows_top)
-    return drops + levels, max(x, rows_right), [drop["x"] for drop in levels]
+    return drops + levels, max(x, rows_right), [drop["x"] for drop in levels], inputs
+
+
+# ------------------------------------------------------------------------------
+# Tank buses
+# ------------------------------------------------------------------------------
+def label_x(osc, side):
+    """Middle of the outermost risers of side, which keeps the longest path from the label least."""
+    centres = [(x0 + x1) / 2 for where, x0, x1 in osc["risers"] if where == side]
+    if not centres:
+        raise RuntimeError(f"tank bus: no riser reaches {SIDES[side]}")
+    return snap((min(centres) + max(centres)) / 2)
+
+
+def tank_buses(canvas, osc, left, right):
+    """Both tank buses from left to right, each labelled on TopMetal2 at label_x.
+
+    The OSCP bus is whole on every layer. The OSCM bus is whole on TopMetal2
+    only, since its Metal5 and TopMetal1 stop TM1_SPACE short of each OSCP
+    crossing."""
+    tank_stack(canvas, left, osc["P"][0], right, osc["P"][1])
+    canvas.rect(TM2, left, osc["M"][0], right, osc["M"][1])
+    for x0, x1 in open_spans(left, right, osc["crossings"], TM1_SPACE, TV2_SIZE + 2 * TV2_ENC):
+        tank_stack(canvas, x0, osc["M"][0], x1, osc["M"][1], top=False)
+
+    for side, band in (("P", osc["P"]), ("M", osc["M"])):
+        x = min(max(label_x(osc, side), snap(left + LABEL / 2)), snap(right - LABEL / 2))
+        canvas.rect(TM2_PIN, x - LABEL / 2, band[0], x + LABEL / 2, band[1])
+        text = db.DText(SIDES[side], db.DTrans(db.DVector(x, snap((band[0] + band[1]) / 2))))
+        canvas.cell.shapes(canvas.layer(TM2_TEXT)).insert(text)
 
 
 def build_tune(plan):
@@ -168,13 +221,17 @@ def build_tune(plan):
     canvas = Canvas(layout, top)
 
     order = track_order(plan)
-    upper, upper_right, taken = draw_upper(canvas, layout, plan,
-                                           snap(channel_top(len(order), CHANNEL_GAP) + CHANNEL_GAP))
+    upper, upper_right, taken, inputs = draw_upper(canvas, layout, plan,
+                                                   snap(channel_top(len(order), CHANNEL_GAP) + CHANNEL_GAP))
     lower, lower_right = draw_lower(canvas, layout, plan, taken)
 
     tracks = draw_channel(canvas, lower + upper, order, 0.0, max(lower_right, upper_right), CHANNEL_GAP)
     for net in ("VDD", "VSS"):
         canvas.label(3, net, 0.0, tracks[net][0], LABEL, tracks[net][1])
+
+    # each bit's port on its track, under its driver's input
+    for net, x in inputs.items():
+        canvas.label(3, net, x - LABEL / 2, tracks[net][0], x + LABEL / 2, tracks[net][1])
     return layout, top
 
 

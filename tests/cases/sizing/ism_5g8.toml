@@ -33,8 +33,8 @@ length_um = 0.5
 
 # cap_cmim bank unit
 [bank]
-width_um  = 10
-length_um = 10
+width_um  = 4
+length_um = 4
 
 # sg13_lv_nmos pair finger
 [pair]

@@ -83,24 +83,26 @@ of VDD plus half of it less the tail's DC level, and the amplitude itself. The
 peaks are also printed with the lower series resistance of a two-sided skin
 effect, as a bound, and are not held there.
 
-Until the bank and the block's routes are characterised, the sizing uses the
-stated estimates below, which `leantank report` prints with their basis.
+Until the block's routes and the bank's plates are extracted, the sizing uses
+the stated estimates below, which `leantank report` prints with their basis.
 
 | Estimate | Value |
 |---|---|
-| quality factor of the bank and fixed tuning capacitance | 40 at every corner |
 | tank route resistance | 0.20 ohm on each side |
 | core wiring capacitance | 20 fF on each node |
-| share of the tuning span swept by VCTRL | 0.40, with bank steps of 0.20 |
+| share of the budget's tuning span swept by VCTRL | 0.40 |
+| bank unit plate and bus | 3 fF on its tank node |
+| bank wiring | 12 fF a bit on each tank node |
+| tuning cell's tank buses and array groups | 130 fF on each tank node |
 
 `leantank report` prints the targets, the corner table, the settings with the
 parts of Rp, the budget, the spiral's inductance by the current-sheet model and
 by Greenhouse's summation over the drawn path, and the designed tuning range's
 coverage at both inductances. The design check (`make design-check`,
 `doc/study/design_check.py`) simulates the sized core with the spiral's model,
-the routes, a Q-40 tuning stand-in and the loads at slow_hot code 3, typical at
-2.45 GHz, and fast_cold at codes 0 and 2, and prints each figure beside its
-prediction. Its output for the default design is kept in
+the routes, a tuning stand-in with the setting's own tuning loss and the loads
+at slow_hot code 3, typical at 2.45 GHz, and fast_cold at codes 0 and 2, and
+prints each figure beside its prediction. Its output for the default design is kept in
 `doc/study/design_check.out`.
 
 ### 2.1 Varactor arrays
@@ -134,6 +136,30 @@ divider, so that the level follows the varactor's threshold. Every level and
 the bank drivers' 0.7 V level VBS are decoupled to VSS by MIM, and the
 generator's current replaces the allowance in the core current.
 
+### 2.2 Bank
+
+The coarse tuning is a 2-bit bank of cap_cmim units of the specification's
+size. Each bit has its units on both tank nodes, bottom plate on the tank, and
+an sg13_lv_nmos switch between the two top plates, whose gate is the bit.
+Both switch nodes are biased through rhigh by an inverter whose PMOS source is
+the generator's 0.7 V level VBS, so a set bit has VGS equal to VDD and a clear
+bit's nodes sit near 0.7 V, keeping the off switch off under the swing. A
+fixed cap_cmim between OSCP and OSCM places the band.
+
+The bank unit is characterised at every corner with switches of 5 to 80 um a
+unit: each node's capacitance and the bit's loss, set and clear, the set
+switch's VGS, and the clear switch node's extremes under the tank swing. The
+tool takes the narrowest switch, on whole fingers, that keeps each set bit's
+Q at 2.45 GHz at least 40 at every corner, the fewest LSB units (the MSB has
+twice as many) whose four sub-bands cover 2.40 to 2.50 GHz at every corner at
+the model's L with neighbouring sub-bands overlapping by at least 10 MHz, and
+the fixed capacitance that balances the worst margins at the two band ends.
+The codes' sub-bands take the arrays' large-signal capacitance at the
+amplitudes of the tail state of each code. The bank's own loss at each code
+stands for it in Rp, and the clear switch nodes' peaks join the peak-voltage
+check. A specification whose band no bank covers is refused, naming
+cover_low_ghz, cover_high_ghz or sub_band_overlap.
+
 `leantank report` prints the arrays and, for every corner, the levels, the
 KVCO deviation at that corner's least and greatest amplitude beside the 30%
 row, the amplitudes, the forward bias, the gate peak, the arrays' Q and the
@@ -159,15 +185,18 @@ its segment switched by B1, and the reference with its power-down switch.
 | OSCM | output | tank node, negative (pair drain) |
 
 The tuning cell holds the varactor arrays with their couplings and bias
-resistors, and the bias generator.
+resistors, the bias generator, the bank with its switches and drivers, and the
+fixed capacitance.
 
 | Port | Direction | Function |
 |---|---|---|
-| VDD | supply | 1.2 V, the arrays' n-wells and the bias generator |
+| VDD | supply | 1.2 V, the arrays' n-wells, the bias generator and the drivers |
 | VSS | supply | ground, substrate and decoupling |
 | VCTRL | input | tuning voltage, 0.2 to 1.0 V, on every varactor gate |
-| OSCP | inout | tank node, positive (coupling bottom plates) |
-| OSCM | inout | tank node, negative (coupling bottom plates) |
+| B0 | input | bank bit 0 (LSB), 1.2 V logic, high adds capacitance |
+| B1 | input | bank bit 1 (MSB), 1.2 V logic, high adds capacitance |
+| OSCP | inout | tank node, positive (coupling and bank bottom plates) |
+| OSCM | inout | tank node, negative (coupling and bank bottom plates) |
 
 The spiral is one inductor3 device, with its centre tap on VDD.
 
@@ -188,7 +217,7 @@ holds every figure to the specification in `signoff/leantank.limits.toml`.
     signoff run signoff/leantank.toml
 
 The varactor bench (`benches/varactor.sp`) runs .op and .ac of leantank_tune
-at VCTRL 0.2 and 1.0 V, and its post script `benches/span_ratio.py` divides the
+with both bank bits clear at VCTRL 0.2 and 1.0 V, and its post script `benches/span_ratio.py` divides the
 small-signal span at OSCP by the tool's prediction in the sizing record, which
 the row predicted_cvar_span holds to 0.8 to 1.25 at every corner.
 
