@@ -116,12 +116,7 @@ def peak_deck(sizes, corner):
 # Results
 # ------------------------------------------------------------------------------
 def _value(values, name, positive=True):
-    if name not in values:
-        raise ngspice.SimulationError(f"bank deck did not print {name}")
-    value = values[name]
-    if not math.isfinite(value) or (positive and value <= 0):
-        raise ngspice.SimulationError(f"bank deck printed {name} = {value!r}")
-    return value
+    return units.value(values, name, positive, "bank")
 
 
 def parse_small(values):
@@ -161,25 +156,13 @@ def cache_key(sizes, corner, kit_version):
     return hashlib.sha256(text.encode()).hexdigest()[:24]
 
 
-def _read(stored):
-    try:
-        found = json.loads(stored.read_text())
-    except (OSError, ValueError):
-        return None
-    if not isinstance(found, dict) or any(key not in found for key in TABLES):
-        return None
-    return found
-
-
 def characterise(sizes, corner, folder, cache=CACHE):
     """Bank unit tables at one corner, from the cache when the key matches."""
     global runs
     version = units.kit_version()
     cache = Path(cache)
     stored = cache / f"{corner.name}-{cache_key(sizes, corner, version)}.json"
-    found = _read(stored)
-    if found is None and cache.resolve() != CACHE.resolve():
-        found = _read(CACHE / stored.name)
+    found = units.lookup(cache, CACHE, stored.name, TABLES)
     if found is not None:
         return found
 

@@ -18,6 +18,7 @@ FORWARD_MAX_V   = 0.30      # off switch node under its p-substrate
 UNITS_MAX       = 8         # LSB units a side
 SWITCH_STEP_UM  = 2.0       # switch width per unit, on whole fingers
 FIXED_MAX_UM    = 70.0      # side of one fixed MIM unit
+FIXED_MIN_UM    = 4.0
 MIM_AREA_F      = 1.5e-15   # per um2, typical
 MIM_EDGE_F      = 40e-18    # per um of perimeter, typical
 GRID_UM         = 0.005
@@ -90,7 +91,13 @@ def switch_width(tables):
 
 
 def fixed_side(capacitance_f, scale=1.0):
-    """Side and count of square MIM units that give capacitance_f differentially."""
+    """Side and count of square MIM units that give capacitance_f differentially;
+    none where it is under half of the least unit."""
+    least = {"w_um": FIXED_MIN_UM, "l_um": FIXED_MIN_UM, "count": 1}
+    if capacitance_f < fixed_f(least, scale) / 2:
+        return dict(least, count=0)
+    if capacitance_f < fixed_f(least, scale):
+        return least
     count = 1
     while True:
         share = capacitance_f / count / scale

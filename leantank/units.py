@@ -157,13 +157,15 @@ def deck(sizes, corner):
 # ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
-def _value(values, name, positive=True):
+def value(values, name, positive=True, deck="unit"):
+    """One printed value; a missing, infinite or (where positive) unphysical one fails."""
     if name not in values:
-        raise ngspice.SimulationError(f"unit deck did not print {name}")
-    value = values[name]
-    if not math.isfinite(value) or (positive and value <= 0):
-        raise ngspice.SimulationError(f"unit deck printed {name} = {value!r}")
-    return value
+        raise ngspice.SimulationError(f"{deck} deck did not print {name}")
+    found = values[name]
+    if not math.isfinite(found) or (positive and found <= 0):
+        raise ngspice.SimulationError(f"{deck} deck printed {name} = {found!r}")
+    return found
+
 
 
 def parse(values, sizes):
@@ -171,23 +173,23 @@ def parse(values, sizes):
     pair = {key: [] for key in ("id_a", "vs_v", "gm_s", "gds_s", "gm_id",
                                 "cgg_f", "cdd_f", "cgd_f", "cdg_f")}
     for index, density in enumerate(PAIR_UA_PER_UM):
-        current = _value(values, f"pair_id_{index}")
+        current = value(values, f"pair_id_{index}")
         expected = PAIR_FINGERS * density * sizes.pair_finger_um * 1e-6
         if abs(current - expected) > 1e-3 * expected:
             raise ngspice.SimulationError(
                 f"pair finger {index} carries {current:.4g} A, expected {expected:.4g} A")
         pair["id_a"].append(current / PAIR_FINGERS)
-        pair["vs_v"].append(_value(values, f"pair_vs_{index}", positive=False))
-        pair["gm_s"].append(_value(values, f"pair_gm_{index}") / PAIR_FINGERS)
-        pair["gds_s"].append(_value(values, f"pair_gds_{index}") / PAIR_FINGERS)
+        pair["vs_v"].append(value(values, f"pair_vs_{index}", positive=False))
+        pair["gm_s"].append(value(values, f"pair_gm_{index}") / PAIR_FINGERS)
+        pair["gds_s"].append(value(values, f"pair_gds_{index}") / PAIR_FINGERS)
         pair["gm_id"].append(pair["gm_s"][-1] / pair["id_a"][-1])
-        pair["cgg_f"].append(_value(values, f"pair_cgg_{index}") / PAIR_FINGERS)
-        pair["cdd_f"].append(_value(values, f"pair_cdd_{index}") / PAIR_FINGERS)
-        pair["cgd_f"].append(_value(values, f"pair_cgd_{index}") / PAIR_FINGERS)
-        pair["cdg_f"].append(_value(values, f"pair_cdg_{index}") / PAIR_FINGERS)
+        pair["cgg_f"].append(value(values, f"pair_cgg_{index}") / PAIR_FINGERS)
+        pair["cdd_f"].append(value(values, f"pair_cdd_{index}") / PAIR_FINGERS)
+        pair["cgd_f"].append(value(values, f"pair_cgd_{index}") / PAIR_FINGERS)
+        pair["cdg_f"].append(value(values, f"pair_cdg_{index}") / PAIR_FINGERS)
 
     # R = sheet x l / w + both ends
-    short, long = (_value(values, f"rppd_r_{index}") for index in range(2))
+    short, long = (value(values, f"rppd_r_{index}") for index in range(2))
     sheet = (long - short) / (RPPD_LENGTHS[1] - RPPD_LENGTHS[0]) * sizes.rppd_w_um
     end = short - sheet * RPPD_LENGTHS[0] / sizes.rppd_w_um
     if sheet <= 0:
@@ -196,7 +198,7 @@ def parse(values, sizes):
             "volts": RPPD_VOLTS, "sheet_ohm": sheet, "end_ohm": end}
 
     mirror = {"id_a": [current * 1e-6 for current in MIRROR_UA],
-              "vgs_v": [_value(values, f"mirror_vgs_{index}") for index in range(len(MIRROR_UA))]}
+              "vgs_v": [value(values, f"mirror_vgs_{index}") for index in range(len(MIRROR_UA))]}
     return {"pair": pair, "rppd": rppd, "mirror": mirror}
 
 
@@ -205,11 +207,8 @@ def parse(values, sizes):
 # ------------------------------------------------------------------------------
 def _read(stored):
     """A cached table, or None when it is missing or unreadable."""
-    try:
-        found = json.loads(stored.read_text())
-    except (OSError, ValueError):
-        return None
-    if not isinstance(found, dict) or any(not isinstance(found.get(key), dict) for key in TABLES):
+    found = read_table(stored, TABLES)
+    if found is None or any(not isinstance(found[key], dict) for key in TABLES):
         return None
     return found
 
@@ -232,6 +231,28 @@ def characterise(sizes, corner, folder, cache=CACHE):
               "kit": kit, **parse(values, sizes)}
     store(stored, result, indent=1)
     return result
+
+
+def read_table(stored, tables):
+    """A cached table holding every key of tables, or None when it is missing
+    or unreadable."""
+    try:
+        found = json.loads(Path(stored).read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(found, dict) or any(key not in found for key in tables):
+        return None
+    return found
+
+
+def lookup(cache, own, name, tables):
+    """A cached table by file name in cache, or else in the project's own
+    cache own. The name carries a key of the sizes, corner, kit and decks, so
+    an entry of the project's cache serves any build folder."""
+    found = read_table(Path(cache) / name, tables)
+    if found is None and Path(cache).resolve() != Path(own).resolve():
+        found = read_table(Path(own) / name, tables)
+    return found
 
 
 def store(stored, result, indent=None):

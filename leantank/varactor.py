@@ -204,12 +204,7 @@ def parse_large(path, amplitude_v):
 
 
 def _value(values, name, positive=True):
-    if name not in values:
-        raise ngspice.SimulationError(f"varactor deck did not print {name}")
-    value = values[name]
-    if not math.isfinite(value) or (positive and value <= 0):
-        raise ngspice.SimulationError(f"varactor deck printed {name} = {value!r}")
-    return value
+    return units.value(values, name, positive, "varactor")
 
 
 def parse_small(values):
@@ -235,16 +230,6 @@ def parse_small(values):
 # ------------------------------------------------------------------------------
 # Characterisation
 # ------------------------------------------------------------------------------
-def _read(stored):
-    try:
-        found = json.loads(stored.read_text())
-    except (OSError, ValueError):
-        return None
-    if not isinstance(found, dict) or any(key not in found for key in TABLES):
-        return None
-    return found
-
-
 def characterise(sizes, corner, folder, cache=CACHE):
     """Varactor tables at one corner, from the cache when the key matches."""
     global runs
@@ -252,11 +237,7 @@ def characterise(sizes, corner, folder, cache=CACHE):
     key = cache_key(sizes, corner, version)
     cache = Path(cache)
     stored = cache / f"{corner.name}-{key}.json"
-    found = _read(stored)
-    if found is None and cache.resolve() != CACHE.resolve():
-        # The key holds the sizes, corner, kit and decks, so an entry of the
-        # project's own cache serves any build folder.
-        found = _read(CACHE / stored.name)
+    found = units.lookup(cache, CACHE, stored.name, TABLES)
     if found is not None:
         return found
 

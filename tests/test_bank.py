@@ -133,3 +133,12 @@ def test_fixed_units_give_their_capacitance(capacitance):
     fixed = banksize.fixed_side(capacitance)
     assert fixed["w_um"] <= banksize.FIXED_MAX_UM
     assert banksize.fixed_f(fixed) == pytest.approx(capacitance, rel=2e-3)
+
+
+def test_fixed_units_under_the_least_unit():
+    least = banksize.fixed_f({"w_um": banksize.FIXED_MIN_UM, "l_um": banksize.FIXED_MIN_UM,
+                              "count": 1})
+    assert banksize.fixed_side(least * 0.49)["count"] == 0
+    assert banksize.fixed_side(least * 0.51)["count"] == 1
+    assert banksize.fixed_side(least * 0.51)["w_um"] == banksize.FIXED_MIN_UM
+

@@ -190,3 +190,16 @@ def test_lookup_inside_and_past_the_sweep(typical):
     mirror = typical["mirror"]["id_a"]
     with pytest.raises(ValueError):
         units.mirror_vgs(typical, mirror[-1] * 1.001)
+
+
+def test_lookup_falls_back_to_the_project_cache(tmp_path):
+    own, build = tmp_path / "own", tmp_path / "build"
+    table = {"a": {"x": 1}, "b": {"y": 2}}
+    units.store(own / "typical-key.json", table)
+    assert units.lookup(build, own, "typical-key.json", ("a", "b")) == table
+    assert units.lookup(build, own, "typical-other.json", ("a", "b")) is None
+    assert units.lookup(build, own, "typical-key.json", ("a", "c")) is None
+    (own / "typical-key.json").write_text("{garbled")
+    assert units.lookup(build, own, "typical-key.json", ("a", "b")) is None
+    units.store(build / "typical-key.json", table)
+    assert units.lookup(build, own, "typical-key.json", ("a", "b")) == table
