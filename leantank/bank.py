@@ -5,7 +5,6 @@ import dataclasses
 import hashlib
 import json
 import math
-import threading
 from pathlib import Path
 
 from . import ngspice, units
@@ -31,10 +30,6 @@ STEP_S      = 4e-12
 # The switch nodes are biased as the drivers leave them: through the bias
 # rhigh from 0 V with the bit set (gate at VDD) and from VBS with it clear
 # (gate at 0 V). Ideal sources stand for the driver outputs here.
-
-_lock = threading.Lock()
-runs  = 0
-
 
 @dataclasses.dataclass(frozen=True)
 class BankSizes:
@@ -158,7 +153,6 @@ def cache_key(sizes, corner, kit_version):
 
 def characterise(sizes, corner, folder, cache=CACHE):
     """Bank unit tables at one corner, from the cache when the key matches."""
-    global runs
     version = units.kit_version()
     cache = Path(cache)
     stored = cache / f"{corner.name}-{cache_key(sizes, corner, version)}.json"
@@ -169,8 +163,6 @@ def characterise(sizes, corner, folder, cache=CACHE):
     work = Path(folder) / corner.name
     small = parse_small(ngspice.run(small_deck(sizes, corner), work / "small", "small"))
     peaks = parse_peaks(ngspice.run(peak_deck(sizes, corner), work / "peaks", "peaks"))
-    with _lock:
-        runs += 1
     result = {"corner": dataclasses.asdict(corner), "sizes": dataclasses.asdict(sizes),
               "kit": version, "switch_um": list(SWITCH_UM), "switch_l_um": SWITCH_L_UM,
               "bias": {"w_um": BIAS_W_UM, "l_um": BIAS_L_UM}, "vbs_v": VBS_V,

@@ -5,7 +5,6 @@ import dataclasses
 import hashlib
 import json
 import math
-import threading
 from pathlib import Path
 
 from . import ngspice, units
@@ -40,10 +39,6 @@ FINGERS     = 8
 # as it does over the benches' own transients. The rhigh's resistance and
 # capacitance are characterised apart and added by the sizing.
 BIAS_OHM    = 1e6
-
-_lock = threading.Lock()
-runs  = 0
-
 
 @dataclasses.dataclass(frozen=True)
 class VaractorSizes:
@@ -232,7 +227,6 @@ def parse_small(values):
 # ------------------------------------------------------------------------------
 def characterise(sizes, corner, folder, cache=CACHE):
     """Varactor tables at one corner, from the cache when the key matches."""
-    global runs
     version = units.kit_version()
     key = cache_key(sizes, corner, version)
     cache = Path(cache)
@@ -251,8 +245,6 @@ def characterise(sizes, corner, folder, cache=CACHE):
             ngspice.run(large_deck(sizes, corner, side, amplitude), work / name, "large")
             rows.append(parse_large(work / name / "large.txt", amplitude))
         large[f"{side:g}"] = rows
-    with _lock:
-        runs += 1
 
     result = {"corner": dataclasses.asdict(corner), "sizes": dataclasses.asdict(sizes),
               "kit": version, "vctrl_v": list(VCTRL_V), "levels_v": list(LEVELS_V),
