@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -30,13 +31,39 @@ def test_net_labels_take_both_separators():
     assert kit.net_labels(",|") == []
 
 
+def living_members(group):
+    """Members of a process group that are not yet ended; a zombie left to a
+    container's init that does not reap counts as ended."""
+    found = subprocess.run(["pgrep", "-g", str(group)], capture_output=True, text=True)
+    living = []
+    for pid in found.stdout.split():
+        try:
+            state = open(f"/proc/{pid}/stat").read().rsplit(")", 1)[1].split()[0]
+        except (FileNotFoundError, ProcessLookupError):
+            continue
+        if state not in ("Z", "X"):
+            living.append(pid)
+    return living
+
+
 def test_stop_ends_the_whole_group():
     # the shell's child sleeps on after the shell itself is killed unless the group goes
     process = subprocess.Popen(["sh", "-c", "sleep 60 & wait"], start_new_session=True)
+    # stop only once the shell has started its child, up to 100 looks
+    for _ in range(100):
+        if len(living_members(process.pid)) == 2:
+            break
+        time.sleep(0.01)
+    assert len(living_members(process.pid)) == 2
     kit.stop(process)
     assert process.poll() is not None
-    found = subprocess.run(["pgrep", "-g", str(process.pid)], capture_output=True)
-    assert found.returncode == 1
+    # the signal reaches the orphaned child a moment later: look up to 100 times
+    for _ in range(100):
+        living = living_members(process.pid)
+        if not living:
+            break
+        time.sleep(0.01)
+    assert living == []
     kit.stop(process)
 
 
