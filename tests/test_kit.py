@@ -46,25 +46,39 @@ def living_members(group):
     return living
 
 
+def members_once(group, count):
+    """Living members of the group once there are count of them, looking up to 100 times."""
+    for _ in range(100):
+        living = living_members(group)
+        if len(living) == count:
+            break
+        time.sleep(0.01)
+    return living
+
+
 def test_stop_ends_the_whole_group():
     # the shell's child sleeps on after the shell itself is killed unless the group goes
     process = subprocess.Popen(["sh", "-c", "sleep 60 & wait"], start_new_session=True)
-    # stop only once the shell has started its child, up to 100 looks
-    for _ in range(100):
-        if len(living_members(process.pid)) == 2:
-            break
-        time.sleep(0.01)
-    assert len(living_members(process.pid)) == 2
+    assert len(members_once(process.pid, 2)) == 2
     kit.stop(process)
     assert process.poll() is not None
-    # the signal reaches the orphaned child a moment later: look up to 100 times
+    # the signal reaches the orphaned child a moment after the shell is reaped
+    assert members_once(process.pid, 0) == []
+    kit.stop(process)
+
+
+def test_a_zombie_counts_as_ended():
+    # an exited child not yet reaped is what a container's init leaves behind
+    process = subprocess.Popen(["true"], start_new_session=True)
     for _ in range(100):
-        living = living_members(process.pid)
-        if not living:
+        found = subprocess.run(["pgrep", "-g", str(process.pid)], capture_output=True, text=True)
+        state = open(f"/proc/{process.pid}/stat").read().rsplit(")", 1)[1].split()[0]
+        if state == "Z":
             break
         time.sleep(0.01)
-    assert living == []
-    kit.stop(process)
+    assert state == "Z" and found.stdout.split() == [str(process.pid)]
+    assert living_members(process.pid) == []
+    process.wait()
 
 
 def test_corner_param_reads_one_section(tmp_path):
