@@ -42,6 +42,18 @@ def _on_grid(value, grid):
     return abs(steps - round(steps)) < 1e-6
 
 
+def read_number(table, key, where):
+    """A finite number of a record table, where naming it in the error."""
+    if key not in table:
+        raise PlanError(f"sizing: missing {where}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise PlanError(f"sizing: {where} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise PlanError(f"sizing: {where} is {value!r}, not a finite number")
+    return value
+
+
 def _read(sizing):
     if not isinstance(sizing, dict) or not isinstance(sizing.get("core"), dict):
         raise PlanError("sizing: no 'core' table")
@@ -54,13 +66,7 @@ def _read(sizing):
             raise PlanError(f"sizing: no 'core.{group}' table")
         for key in keys:
             where = f"core.{group}.{key}"
-            if key not in table:
-                raise PlanError(f"sizing: missing {where}")
-            value = table[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise PlanError(f"sizing: {where} is {value!r}, not a number")
-            if not math.isfinite(value):
-                raise PlanError(f"sizing: {where} is {value!r}, not a finite number")
+            value = read_number(table, key, where)
             if key in MAY_BE_ZERO and value < 0:
                 raise PlanError(f"sizing: {where} is {value!r}, must be zero or more")
             if key not in MAY_BE_ZERO and value <= 0:

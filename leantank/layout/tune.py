@@ -2,12 +2,11 @@
 # tune.py    layout plan and netlist of the tuning cell
 # ------------------------------------------------------------------------------
 import json
-import math
 import re
 import sys
 from pathlib import Path
 
-from leantank.layout.plan import PlanError
+from leantank.layout.plan import PlanError, read_number
 
 CELL  = "leantank_tune"
 PORTS = ["VDD", "VSS", "VCTRL", "B0", "B1", "OSCP", "OSCM"]
@@ -59,33 +58,26 @@ MIM_TOTAL_UM2 = 174800.0
 # ------------------------------------------------------------------------------
 # Reading the record
 # ------------------------------------------------------------------------------
-def _table(parent, key, where):
+def _member(parent, key, where, kind, name):
     if key not in parent:
         raise PlanError(f"sizing: missing {where}")
     value = parent[key]
-    if not isinstance(value, dict):
-        raise PlanError(f"sizing: {where} is {value!r}, not a table")
+    if not isinstance(value, kind):
+        raise PlanError(f"sizing: {where} is {value!r}, not a {name}")
     return value
+
+
+def _table(parent, key, where):
+    return _member(parent, key, where, dict, "table")
 
 
 def _list(parent, key, where):
-    if key not in parent:
-        raise PlanError(f"sizing: missing {where}")
-    value = parent[key]
-    if not isinstance(value, list):
-        raise PlanError(f"sizing: {where} is {value!r}, not a list")
-    return value
+    return _member(parent, key, where, list, "list")
 
 
 def _number(table, key, where, span, count=False):
     where = f"{where}.{key}"
-    if key not in table:
-        raise PlanError(f"sizing: missing {where}")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise PlanError(f"sizing: {where} is {value!r}, not a number")
-    if not math.isfinite(value):
-        raise PlanError(f"sizing: {where} is {value!r}, not a finite number")
+    value = read_number(table, key, where)
     low, high = span
     if count:
         if value != int(value):
