@@ -532,3 +532,26 @@ tuning cell, and the findings below came from that work. The figures come from
        sizing counts as an estimate.
      - ``tests/test_layout_tune.py`` (a TopMetal2 path at least 8 um wide
        from each label over the whole bus).
+
+Whole-block transients
+----------------------
+
+The extracted core and tuning cell were joined to the spiral in a transient
+testbench, as leantank architecture, Section 6, describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R20
+     - Extraction adds 370 to 440 fF a tank node against about 180 fF
+       estimated, so the band stops at 2.426 GHz at typical.
+     - critical
+     - None yet; the sizing uses the estimates.
+     - That testbench, outside CI; ``leantank:spec:band_high*`` and
+       ``leantank:spec:predicted_frequency*``.

@@ -95,6 +95,10 @@ the stated estimates below, which `leantank report` prints with their basis.
 | bank wiring | 12 fF a bit on each tank node |
 | tuning cell's tank buses and array groups | 130 fF on each tank node |
 
+The extracted cells add more capacitance than these estimates, so the predicted
+frequencies read high by more than the specification's 5% (see
+`signoff/pending`).
+
 `leantank report` prints the targets, the corner table, the settings with the
 parts of Rp, the budget, the spiral's inductance by the current-sheet model and
 by Greenhouse's summation over the drawn path, and the designed tuning range's
@@ -120,15 +124,17 @@ device of eight fingers, as the arrays are drawn, and the table is cached in
 
 The tool picks the levels (on a 50 mV grid up to VDD less 50 mV), the coupling
 size and the unit counts so that the predicted KVCO deviation over VCTRL 0.3 to
-0.9 V stays within 28% at the least and the greatest amplitude over the
-corners, codes and VCTRL, with every channel under 0.3 V of forward bias over
-its n-well and every gate-to-channel peak under 1.5 V at each corner's
-uncapped peak amplitude. Two arrays are used only where two also hold 28% at
-every corner's own amplitudes. The unit counts give the VCTRL share of the
-tuning span from the budget, and each array's rhigh is the shortest that keeps
-its Q at 2.45 GHz at least 100 at VCTRL 1.0 V at every corner, with the
-resistor's own admittance counted. The arrays' characterised loss replaces the
-tuning estimate for their share in Rp, and the tail is sized again with it.
+0.9 V stays within 28% at typical at the least and the greatest amplitude
+over the corners, codes and VCTRL, with every channel under 0.3 V of forward
+bias over its n-well and every gate-to-channel peak under 1.5 V at each
+corner's uncapped peak amplitude. At slow_cold the prediction misses the
+specification's 30% (51%, see `signoff/pending`). Two arrays are used only
+where two also hold 28% at every corner's own amplitudes. The unit counts give
+the VCTRL share of the tuning span from the budget, and each array's rhigh is
+the shortest that keeps its Q at 2.45 GHz at least 100 at VCTRL 1.0 V at every
+corner, with the resistor's own admittance counted. The arrays' characterised
+loss replaces the tuning estimate for their share in Rp, and the tail is sized
+again with it.
 
 Each level comes from a diode-connected sg13_lv_pmos replica of four unit
 widths, fed from VDD through rppd, standing on the tap of its own rppd
@@ -151,9 +157,12 @@ unit: each node's capacitance and the bit's loss, set and clear, the set
 switch's VGS, and the clear switch node's extremes under the tank swing. The
 tool takes the narrowest switch, on whole fingers, that keeps each set bit's
 Q at 2.45 GHz at least 40 at every corner, the fewest LSB units (the MSB has
-twice as many) whose four sub-bands cover 2.40 to 2.50 GHz at every corner at
-the model's L with neighbouring sub-bands overlapping by at least 10 MHz, and
-the fixed capacitance that balances the worst margins at the two band ends.
+twice as many) whose four sub-bands cover 2.40 to 2.50 GHz at every corner in
+the prediction, on the estimated wiring capacitance at the model's L, with
+neighbouring sub-bands overlapping by at least 10 MHz, and the fixed
+capacitance that balances the worst margins at the two band ends. After
+extraction the band is not covered, and band_high fails at every corner (see
+`signoff/pending`).
 The codes' sub-bands take the arrays' large-signal capacitance at the
 amplitudes of the tail state of each code. The bank's own loss at each code
 stands for it in Rp, and the clear switch nodes' peaks join the peak-voltage
