@@ -158,7 +158,7 @@ switch's VGS, and the clear switch node's extremes under the tank swing. The
 tool takes the narrowest switch, on whole fingers, that keeps each set bit's
 Q at 2.45 GHz at least 40 at every corner, the fewest LSB units (the MSB has
 twice as many) whose four sub-bands cover 2.40 to 2.50 GHz at every corner in
-the prediction, on the estimated wiring capacitance at the model's L, with
+the prediction at the model's L, on the estimated wiring capacitance, with
 neighbouring sub-bands overlapping by at least 10 MHz, and the fixed
 capacitance that balances the worst margins at the two band ends. After
 extraction the band is not covered, and band_high fails at every corner (see
